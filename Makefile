@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIG := signoff/sispac.toml
+
+.PHONY: all setup test loop23 vset signoff ci clean
+
+all: loop23
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+loop23: setup
+	signoff sim $(CONFIG) loop23 --corner tt
+
+vset: setup
+	$(PYTHON) tools/vset_table.py
+
+signoff: setup
+	signoff run $(CONFIG)
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

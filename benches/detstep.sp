@@ -1,0 +1,38 @@
+Detector step, -16 to -1 dBm and back
+
+.include benches/lib/pa.sp
+
+* SUPPLY AND BIAS CURRENT
+vdd vdd 0 {vdd}
+ibias 0 ibias 10u
+ribias ibias 0 10meg
+
+* DETECTOR, ADDER AND BIAS
+xbias ibias vbn vbp vbr vbf er ef vdd 0 bias
+xcore rfin vbr vbf er ef ap an va 0 detector_core
+xadd ap an va vbp vdd 0 opamp
+
+* INTEGRATOR INPUT AS LOAD
+xrint va vsum 0 rppd w=1u l=778u b=0
+vsum vsum 0 0.5
+cwire va 0 0.5p
+
+* RF LEVEL IN DBM
+vlvl lvl 0 pwl(0 -16 1.50u -16 1.51u -1 3.00u -1 3.01u -16 4.50u -16)
+xrf lvl rfin rf_source
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(va) v(lvl)
+tran 1n 4.5u 0 25p
+linearize v(va) v(lvl)
+let va = v(va)
+let lvl = v(lvl)
+wrdata detstep.txt va lvl
+.endc
+
+.end

@@ -1,0 +1,58 @@
+Detector transfer sweep, -16 to 0 dBm at RFIN
+
+.include benches/lib/pa.sp
+
+* SUPPLY AND BIAS CURRENT
+vdd vdd 0 {vdd}
+ibias 0 ibias 10u
+ribias ibias 0 10meg
+
+* DETECTOR, ADDER AND BIAS
+xbias ibias vbn vbp vbr vbf er ef vdd 0 bias
+xcore rfin vbr vbf er ef ap an va 0 detector_core
+xadd ap an va vbp vdd 0 opamp
+
+* INTEGRATOR INPUT AS LOAD
+xrint va vsum 0 rppd w=1u l=778u b=0
+vsum vsum 0 0.5
+cwire va 0 0.5p
+
+* RF LEVEL IN DBM, 1 DB PER 0.4 US
+vlvl lvl 0 pwl(0.00u -16 1.40u -16 1.41u -15 1.80u -15 1.81u -14 2.20u -14 
++ 2.21u -13 2.60u -13 2.61u -12 3.00u -12 3.01u -11 3.40u -11 3.41u -10 
++ 3.80u -10 3.81u -9 4.20u -9 4.21u -8 4.60u -8 4.61u -7 5.00u -7 5.01u -6 
++ 5.40u -6 5.41u -5 5.80u -5 5.81u -4 6.20u -4 6.21u -3 6.60u -3 6.61u -2 
++ 7.00u -2 7.01u -1 7.40u -1 7.41u 0)
+xrf lvl rfin rf_source
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(va) v(vbr) v(er)
+tran 50p 7.8u 0 25p
+
+* RECTIFIER COLLECTOR-EMITTER PEAK
+let vce_rect_max_v = vecmax(v(vbr) - v(er))
+echo "vce_rect_max_v = $&vce_rect_max_v"
+
+* PLATEAU MEANS
+* Means are taken on the uniform 50 ps grid, which averages out the carrier.
+linearize v(va)
+let va = v(va)
+let points = length(va)
+let tplat = 1.0u
+foreach name va_m16 va_m15 va_m14 va_m13 va_m12 va_m11 va_m10 va_m9 va_m8 va_m7 va_m6 va_m5 va_m4 va_m3 va_m2 va_m1 va_0
+  let tplat = tplat + 0.4u
+  let last = floor(tplat / 50p + 0.5)
+  let first = floor((tplat - 0.2u) / 50p + 0.5)
+  if last < points
+    let vmean = mean(va[$&first,$&last])
+    echo "$name = $&vmean"
+  else
+    echo "plateau of $name lies beyond the run"
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,36 @@
+.include harness.inc
+vvset vset_s 0 {vtarget}
+
+.save v(env) v(vapc) v(txen) v(xdut.xbuf.gate) i(vdd)
+.save v(xdut.vbr) v(xdut.er) v(xdut.vbf) v(xdut.ef) v(xdut.xbias.vbx) v(xdut.xbias.xe)
+
+.control
+set num_threads=1
+tran 1n 15u 0 50p
+let env = v(env)
+let vapc = v(vapc)
+let txen = v(txen)
+let gate = v(xdut.xbuf.gate)
+let idd = -i(vdd)
+let vce_rect = v(xdut.vbr) - v(xdut.er)
+let vce_ref = v(xdut.vbf) - v(xdut.ef)
+let vce_replica = v(xdut.xbias.vbx) - v(xdut.xbias.xe)
+meas tran idd_avg avg idd from=14u to=15u
+meas tran vce_rect_max max vce_rect from=1u to=15u
+meas tran vce_ref_max max vce_ref from=1u to=15u
+meas tran vce_replica_max max vce_replica from=1u to=15u
+let idd_ma = idd_avg*1e3
+let vce_max_v = vce_rect_max
+if vce_ref_max > vce_max_v
+  let vce_max_v = vce_ref_max
+end
+if vce_replica_max > vce_max_v
+  let vce_max_v = vce_replica_max
+end
+echo "idd_ma = $&idd_ma"
+echo "vce_max_v = $&vce_max_v"
+linearize env vapc txen gate
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt env vapc txen gate
+.endc

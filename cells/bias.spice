@@ -1,0 +1,29 @@
+.subckt bias ibias vbn vbp vbr vbf er ef vdd vss
+
+* INPUT MIRROR AND PMOS LINE
+XR_in ibias vbn vss rppd w=1u l=7.5u b=0 ; 2 kohm pin series
+XMN_in vbn vbn vss vss sg13_hv_nmos w=2u l=2u ng=1 ; NMOS unit, 10 uA
+XMN_p vbp vbn vss vss sg13_hv_nmos w=2u l=2u ng=1
+XMP_p vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ; PMOS unit, 10 uA
+
+* SINK LINE
+* Every finger below is one 4u/2u unit. Emitter currents are 5 and 9 units,
+* so N = 9/5 is set by finger count alone.
+XMP_s vbs vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=3 ; 3 PMOS units, 30 uA
+XMN_s vbs vbs vss vss sg13_hv_nmos w=20u l=2u ng=5 ; 6 uA a unit, low V_DS,sat
+XMN_r er vbs vss vss sg13_hv_nmos w=20u l=2u ng=5 ; 30 uA
+XMN_f ef vbs vss vss sg13_hv_nmos w=36u l=2u ng=9 ; 54 uA
+
+* VB REPLICA
+* 30 uA through a follower replica, a copy of Q_rect and the 0.45 V drop
+XMP_v vbg vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=3 ; 3 PMOS units, 30 uA
+XMN_g vbg vbg vbx vss sg13_hv_nmos w=100u l=1u ng=10 ; 3 uA a finger, weak inversion
+XQ_rep vbx vbx xe vss npn13G2 Nx=1
+XR_d xe vss vss rppd w=1u l=58.1u b=0 ; 15 kohm
+
+* VB FOLLOWERS
+* Same finger and current density as the replica
+XMN_vr vdd vbg vbr vss sg13_hv_nmos w=100u l=1u ng=10 ; about 30 uA
+XMN_vf vdd vbg vbf vss sg13_hv_nmos w=180u l=1u ng=18 ; about 54 uA
+
+.ends bias

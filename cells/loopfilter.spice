@@ -1,0 +1,59 @@
+.subckt loopfilter va vset txen opp opn opo vbn vbp txh txl vdd vss
+
+* TXEN INPUT INVERTERS
+xmtp1 txl txen vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+xmtn1 txl txen vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xmtp2 txh txl vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1   ; drives the switch gates of both cells
+xmtn2 txh txl vss vss sg13_hv_nmos w=2u l=0.5u ng=1
+
+* INTEGRATOR R_INT AND C_INT
+* R_int is eight 25 kohm units, so R_int C_int = 200 kohm x 5.3 pF = 1.06 us.
+xri1 va ri1 vss rppd w=1u l=97u b=0
+xri2 ri1 ri2 vss rppd w=1u l=97u b=0
+xri3 ri2 ri3 vss rppd w=1u l=97u b=0
+xri4 ri3 ri4 vss rppd w=1u l=97u b=0
+xri5 ri4 ri5 vss rppd w=1u l=97u b=0
+xri6 ri5 ri6 vss rppd w=1u l=97u b=0
+xri7 ri6 ri7 vss rppd w=1u l=97u b=0
+xri8 ri7 rin vss rppd w=1u l=97u b=0
+xcint opo sum cap_cmim w=59.4u l=59.4u              ; 5.3 pF
+xmrn rin txh sum vss sg13_hv_nmos w=1u l=0.5u ng=1   ; R_int open with TXEN low
+
+* SET-POINT FILTER R_SET AND C_SET
+* Copies of R_int and C_int, so the set-point zero of the integrator cancels.
+* The always-on switch below copies the R_int switch resistance.
+xrs1 vset rs1 vss rppd w=1u l=97u b=0
+xrs2 rs1 rs2 vss rppd w=1u l=97u b=0
+xrs3 rs2 rs3 vss rppd w=1u l=97u b=0
+xrs4 rs3 rs4 vss rppd w=1u l=97u b=0
+xrs5 rs4 rs5 vss rppd w=1u l=97u b=0
+xrs6 rs5 rs6 vss rppd w=1u l=97u b=0
+xrs7 rs6 rs7 vss rppd w=1u l=97u b=0
+xrs8 rs7 rsn vss rppd w=1u l=97u b=0
+xmsn rsn vdd vp vss sg13_hv_nmos w=1u l=0.5u ng=1
+xcset vp vss cap_cmim w=59.4u l=59.4u               ; 5.3 pF
+
+* SWITCHES, TXEN HIGH
+* NMOS alone, because every switched node stays below 1.2 V with 3.0 V on the gates.
+xmsumn sum txh opn vss sg13_hv_nmos w=1u l=0.5u ng=1  ; summing node to (-)
+xmvpn vp txh opp vss sg13_hv_nmos w=1u l=0.5u ng=1    ; set point to (+)
+
+* SWITCHES, TXEN LOW
+xmpedn ped txl opp vss sg13_hv_nmos w=1u l=0.5u ng=1  ; pedestal to (+)
+xmrepn reps txl opn vss sg13_hv_nmos w=1u l=0.5u ng=1 ; replica source to (-)
+xmholdn sum txl vp vss sg13_hv_nmos w=1u l=0.5u ng=1  ; summing plate held at V_P
+
+* PEDESTAL REFERENCE
+* 10 uA into 80 kohm gives 0.80 V, which puts the PA 10 dB below the lowest target.
+xmped ped vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1     ; PMOS unit, 10 uA
+xrp1 ped rp1 vss rppd w=1u l=103.5u b=0
+xrp2 rp1 rp2 vss rppd w=1u l=103.5u b=0
+xrp3 rp2 vss vss rppd w=1u l=103.5u b=0
+
+* PEDESTAL REPLICA FOLLOWER
+* One seventh of the V_APC follower at 20 uA, the follower's current density at
+* the 0.80 V pedestal (60 uA sink plus 80 uA into 10 kohm).
+xmrep vdd opo reps vss sg13_hv_nmos w=20u l=0.5u ng=2
+xmrs reps vbn vss vss sg13_hv_nmos w=4u l=2u ng=2    ; two NMOS unit fingers, 20 uA
+
+.ends loopfilter

@@ -1,0 +1,30 @@
+.subckt sispac vdd vss ibias txen rfin vset vapc
+
+* BLOCKS
+xbias ibias vbn vbp vbr vbf er ef vdd vss bias
+xcore rfin vbr vbf er ef ap an va vss detector_core
+xadd ap an va vbp vdd vss opamp
+xlf va vset txen ip in io vbn vbp txh txl vdd vss loopfilter
+xint ip in io vbp vdd vss opamp
+xbuf io vapc txh txl vbn vdd vss apc_buffer
+
+* ESTIMATED WIRE LOADS
+* Plain capacitors to VSS until the blocks are drawn and extracted.
+cw_rfin rfin vss 60f     ; pad to C_in
+cw_er er vss 15f
+cw_ef ef vss 15f
+cw_vbr vbr vss 20f
+cw_vbf vbf vss 20f
+cw_ap ap vss 10f
+cw_an an vss 10f
+cw_va va vss 50f         ; adder to loop filter
+cw_ip ip vss 10f
+cw_in in vss 10f
+cw_io io vss 40f         ; integrator to follower and replica
+cw_vapc vapc vss 80f     ; follower to pad
+cw_vbn vbn vss 60f
+cw_vbp vbp vss 60f
+cw_txh txh vss 30f
+cw_txl txl vss 30f
+
+.ends sispac

@@ -1,0 +1,54 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, by reading and hand
+calculation. Two further cases came from a second reading of the plan and duplicate
+findings 1 and 2 below. Each case is kept with the run or row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 34 26
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1. With TXEN low the integrator op-amp was to follow the pedestal gate voltage
+       (about 1.9 V at the slow corner), above the 0 to 1.3 V range of its PMOS pair, so
+       C_int is not precharged and the burst starts from an undefined V_APC. Also raised
+       as case 2 of the second reading.
+     - high
+     - With TXEN low the op-amp is closed through the pedestal replica follower, (+) at the
+       0.80 V reference and (-) on the replica source, so both inputs sit at 0.8 V. R_int is
+       opened and the summing plate of C_int is held at the filtered set point.
+     - loop15 at every corner (settle_15dbm, excursion_15dbm) and the project row
+       pedestal_15dbm on V_APC 0.5 us after the TXEN edge.
+   * - 2. A VSET step reaches the integrator output through C_int at once, so a 1 dB step at
+       25 dBm first jumps by k = 1.99 times the step, an overshoot near 100%. Also raised as
+       case 1 of the second reading.
+     - high
+     - VSET reaches the (+) input through R_set and C_set, copies of R_int and C_int, which
+       cancel the zero. The R_int switch is copied by an always-on gate in series with R_set.
+     - step bench at every corner (overshoot).
+   * - 3. At ss, 3.0 V, -40 C body effect raises the follower threshold by about 0.12 V
+       between the pedestal and 29 dBm, leaving 70 mV of integrator output headroom against
+       VDD - 0.3 V.
+     - medium
+     - The follower is seven 20/0.5 um devices. Its gate needs 2.51 V for V_APC = 1.45 V
+       at 205 uA at that corner (DC sweep of the follower alone), 0.29 V inside VDD - 0.2 V.
+     - loop29 at the slow corner (pout_err_29dbm, settle_29dbm) and the project row
+       gate_margin_29dbm on the gate's distance from VDD.
+   * - 4. At -40 C with no RF the adder output is G phi ln N = 47 mV, near the op-amp
+       output floor, and the pedestal gives only 62 mV.
+     - medium
+     - The adder op-amp output is linear down to 0.03 V. The adder may rest at its floor
+       while TXEN is low and must recover within the pedestal step.
+     - loop15 at the slow corner (settle_15dbm, excursion_15dbm).
+   * - 5. The supply and bias shares were under-counted by about 50 uA.
+     - low
+     - Budget restated at about 0.62 mA. The 1.6 mA limit is not at risk.
+     - loop29 at typical (supply_current).
+   * - 6. The CPU budget left out the faults and the drawn core.
+     - low
+     - Budget restated at about 125 CPU minutes. Faults are aimed at short benches.
+     - The CI wall time printed by the CI script.
