@@ -21,14 +21,14 @@ cwire va 0 0.5p
 vlvl lvl 0 pwl(0 -16 1.50u -16 1.51u -1 3.00u -1 3.01u -16 4.50u -16)
 xrf lvl rfin rf_source
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(va) v(lvl)
-tran 1n 4.5u 0 25p
+tran 1n 4.5u 0 50p
 linearize v(va) v(lvl)
 let va = v(va)
 let lvl = v(lvl)

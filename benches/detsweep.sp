@@ -25,12 +25,12 @@ vlvl lvl 0 pwl(0.00u -16 1.40u -16 1.41u -15 1.80u -15 1.81u -14 2.20u -14
 + 7.00u -2 7.01u -1 7.40u -1 7.41u 0)
 xrf lvl rfin rf_source
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1
 save v(va) v(vbr) v(er)
-tran 50p 7.8u 0 25p
+tran 50p 7.8u 0 50p
 
 * RECTIFIER COLLECTOR-EMITTER PEAK
 let vce_rect_max_v = vecmax(v(vbr) - v(er))

@@ -24,7 +24,7 @@ vlvl lvl 0 pwl(0 -16 1.00u -16 1.01u -15 1.40u -15 1.41u -14 1.80u -14
 + 1.81u -1 2.20u -1 2.21u 0 2.60u 0 2.61u 1 3.00u 1)
 xrf lvl rfin rf_source
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1
@@ -34,7 +34,7 @@ save v(va) v(lvl)
 
 * COLD
 option temp=-40
-tran 50p 3.0u 0 25p
+tran 50p 3.0u 0 50p
 linearize v(va) v(lvl)
 let va = v(va)
 let lvl = v(lvl)
@@ -42,7 +42,7 @@ wrdata drift_m40.txt va lvl
 
 * ROOM
 option temp=27
-tran 50p 3.0u 0 25p
+tran 50p 3.0u 0 50p
 linearize v(va) v(lvl)
 let va = v(va)
 let lvl = v(lvl)
@@ -50,7 +50,7 @@ wrdata drift_p27.txt va lvl
 
 * HOT
 option temp=85
-tran 50p 3.0u 0 25p
+tran 50p 3.0u 0 50p
 linearize v(va) v(lvl)
 let va = v(va)
 let lvl = v(lvl)

@@ -14,7 +14,7 @@ LOSS_DB = 30
 TARGETS_DBM = (15, 17, 19, 21, 23, 25, 26, 27, 29)
 SWEEP_DBM = range(-16, 1)
 
-FIGURE = re.compile(r"(?<![\w.])(va_(?:m\d+|0))\s*=\s*(\S+)")
+FIGURE = re.compile(r"(?<![\w.])(va_(?:m\d+|0))\s*=\s*([^\s,]+)")
 
 
 class TableError(Exception):
