@@ -18,7 +18,7 @@ vsum vsum 0 0.5
 cwire va 0 0.5p
 
 * RF LEVEL IN DBM
-vlvl lvl 0 pwl(0 -16 1.50u -16 1.51u -1 3.00u -1 3.01u -16 4.50u -16)
+vlvl lvl 0 pwl(0 -16 1.00u -16 1.01u -1 2.00u -1 2.01u -16 3.00u -16)
 xrf lvl rfin rf_source
 
 .options method=gear reltol=1e-3
@@ -28,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(va) v(lvl)
-tran 1n 4.5u 0 50p
+tran 1n 3.0u 0 50p
 linearize v(va) v(lvl)
 let va = v(va)
 let lvl = v(lvl)

@@ -7,29 +7,17 @@ xmtp2 txh txl vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1   ; drives the switch gates 
 xmtn2 txh txl vss vss sg13_hv_nmos w=2u l=0.5u ng=1
 
 * INTEGRATOR R_INT AND C_INT
-* R_int is eight 25 kohm units, so R_int C_int = 200 kohm x 5.3 pF = 1.06 us.
-xri1 va ri1 vss rppd w=1u l=97u b=0
-xri2 ri1 ri2 vss rppd w=1u l=97u b=0
-xri3 ri2 ri3 vss rppd w=1u l=97u b=0
-xri4 ri3 ri4 vss rppd w=1u l=97u b=0
-xri5 ri4 ri5 vss rppd w=1u l=97u b=0
-xri6 ri5 ri6 vss rppd w=1u l=97u b=0
-xri7 ri6 ri7 vss rppd w=1u l=97u b=0
-xri8 ri7 rin vss rppd w=1u l=97u b=0
+* R_int is two 100 kohm units, so R_int C_int = 200 kohm x 5.3 pF = 1.06 us.
+xri1 va ri1 vss rppd w=1u l=389u b=0
+xri2 ri1 rin vss rppd w=1u l=389u b=0
 xcint opo sum cap_cmim w=59.4u l=59.4u              ; 5.3 pF
 xmrn rin txh sum vss sg13_hv_nmos w=1u l=0.5u ng=1   ; R_int open with TXEN low
 
 * SET-POINT FILTER R_SET AND C_SET
 * Copies of R_int and C_int, so the set-point zero of the integrator cancels.
 * The always-on switch below copies the R_int switch resistance.
-xrs1 vset rs1 vss rppd w=1u l=97u b=0
-xrs2 rs1 rs2 vss rppd w=1u l=97u b=0
-xrs3 rs2 rs3 vss rppd w=1u l=97u b=0
-xrs4 rs3 rs4 vss rppd w=1u l=97u b=0
-xrs5 rs4 rs5 vss rppd w=1u l=97u b=0
-xrs6 rs5 rs6 vss rppd w=1u l=97u b=0
-xrs7 rs6 rs7 vss rppd w=1u l=97u b=0
-xrs8 rs7 rsn vss rppd w=1u l=97u b=0
+xrs1 vset rs1 vss rppd w=1u l=389u b=0
+xrs2 rs1 rsn vss rppd w=1u l=389u b=0
 xmsn rsn vdd vp vss sg13_hv_nmos w=1u l=0.5u ng=1
 xcset vp vss cap_cmim w=59.4u l=59.4u               ; 5.3 pF
 
@@ -44,11 +32,13 @@ xmrepn reps txl opn vss sg13_hv_nmos w=1u l=0.5u ng=1 ; replica source to (-)
 xmholdn sum txl vp vss sg13_hv_nmos w=1u l=0.5u ng=1  ; summing plate held at V_P
 
 * PEDESTAL REFERENCE
-* 10 uA into 80 kohm gives 0.80 V, which puts the PA 10 dB below the lowest target.
+* 10 uA into 75 kohm. V_APC settles about 30 mV above this reference, because the PMOS unit
+* runs at a larger V_DS than its diode, so the pedestal lands near 0.80 V, 10 dB below the
+* lowest target. The spread over corners follows the rppd sheet (about 0.86 V at slow).
 xmped ped vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1     ; PMOS unit, 10 uA
-xrp1 ped rp1 vss rppd w=1u l=103.5u b=0
-xrp2 rp1 rp2 vss rppd w=1u l=103.5u b=0
-xrp3 rp2 vss vss rppd w=1u l=103.5u b=0
+xrp1 ped rp1 vss rppd w=1u l=97u b=0
+xrp2 rp1 rp2 vss rppd w=1u l=97u b=0
+xrp3 rp2 vss vss rppd w=1u l=97u b=0
 
 * PEDESTAL REPLICA FOLLOWER
 * One seventh of the V_APC follower at 20 uA, the follower's current density at

@@ -1,9 +1,7 @@
-import argparse
-
 import numpy as np
 
 from measure import waveform
-from measure.wrdata import MeasureError, read, run
+from measure.wrdata import MeasureError, single_file_main
 
 MODULE = "measure.detstep"
 MIN_LEVEL_STEP = 1.0  # dB
@@ -85,11 +83,7 @@ def measure(table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=MODULE)
-    parser.add_argument("--file", default="detstep.txt",
-                        help="relative paths are under SIGNOFF_DIR")
-    args = parser.parse_args(argv)
-    run(MODULE, lambda: measure(read(args.file, "time", ["va", "lvl"])))
+    single_file_main(MODULE, measure, "detstep.txt", ["va", "lvl"], argv)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,7 @@
-import argparse
-
 import numpy as np
 
 from measure import waveform
-from measure.wrdata import MeasureError, read, run
+from measure.wrdata import MeasureError, single_file_main
 
 MODULE = "measure.step"
 WINDOW = 1e-6
@@ -56,11 +54,7 @@ def measure(table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=MODULE)
-    parser.add_argument("--file", default="step.txt",
-                        help="relative paths are under SIGNOFF_DIR")
-    args = parser.parse_args(argv)
-    run(MODULE, lambda: measure(read(args.file, "time", ["env", "vset"])))
+    single_file_main(MODULE, measure, "step.txt", ["env", "vset"], argv)
 
 
 if __name__ == "__main__":

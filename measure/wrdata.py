@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -166,6 +167,15 @@ def run(module, measure):
         if float(text) == 0:
             text = f"{0.0:.5f}"
         print(f"{name} = {text}")
+
+
+def single_file_main(module, measure, default_file, columns, argv=None):
+    """Command line of a measurement that reads one time-domain file."""
+    parser = argparse.ArgumentParser(prog=module)
+    parser.add_argument("--file", default=default_file,
+                        help="relative paths are under SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    run(module, lambda: measure(read(args.file, "time", columns)))
 
 
 def note(module, text):

@@ -13,6 +13,37 @@ NMOS alone, and run every RF bench at reltol 1e-3 with a 50 ps step limit. A det
 from -16 to 0 dBm at typical with these settings lies within 4 mV of a sweep at 25 ps and
 reltol 1e-4 (about 0.05 dB). A loop run now takes about 6 to 10 CPU minutes.
 
+## Sign-off run over the CPU budget
+
+The first whole sign-off run took 172 CPU minutes on 8 cores (22 minutes of wall time),
+against a budget of 125. In the detector sweep the 72 OSDI rppd instances took about a quarter
+of the time. The adder now uses 40 kohm units (one for R_in' and five for R_fb, on each side)
+in place of 10 kohm units, R_int and R_set are two 100 kohm units each, the step bench runs
+8 us with the step at 4 us, and the detector step bench holds each level for 1 us. A 70 ps step
+limit gave no gain, because the truncation error sets the step at the larger RF amplitudes.
+
+## Pedestal high at the slow corner
+
+The project row pedestal_15dbm read 0.919 V at the slow corner, above its 0.90 V limit, in the
+first whole run. The pedestal reference is 10 uA into an rppd resistor, so it follows the sheet
+resistance (wcs and -40 C), and V_APC lands about 30 mV above the reference and ramps by a
+further 15 mV in the first 0.5 us. The reference resistor was cut from 80 to 75 kohm, which
+centres the spread (0.755 V at the fast corner after the change).
+
+## Detector and bias
+
+- vbf sat 3.8 mV above vbr. The first VB followers were 4/2 um units in moderate inversion
+  (gm/I about 7.5), so the 1.8 uA adder load moved their current densities apart. Followers of
+  10/1 um fingers in weak inversion (gm/I about 18) cut the difference to 1.6 mV.
+- The first detector sweep took 8.5 minutes for 7.8 us, mostly PSP evaluation. Merging the
+  bias block's repeated units into fingers of the same unit size left the operating point
+  unchanged and was about 20% faster. N stays exactly 9/5 by finger count.
+- `meas` in the control block printed stray `vmean = ...` lines, which were read as figures.
+  The sweep now takes each plateau mean from a slice of the linearized vector.
+- V_A lies about 10% below the ideal equation (0.139, 0.397 and 0.883 V at -15, -7 and
+  -1 dBm, typical), so the loop gain is 7 to 13% lower than the plan's table. The VSET table
+  is taken from this sweep, so the loop is not affected beyond its crossover frequency.
+
 ## Op-amp bandwidth and margin
 
 - GBW was 7.8 MHz with a 2.4 pF Miller capacitor. It was cut to 1.35 pF, which gives 13.5 to 14.7 MHz.
