@@ -34,7 +34,34 @@ detector sweep and is used unchanged at every corner and sample.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is extracted yet), from the sign-off run that
+CI made of commit 1e36e4d on a clean clone: typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V,
+-40 C with wcs resistors, capacitors and HBTs; fast is ff, 3.6 V, 85 C with bcs. The worst
+value is the one nearest its limit over the three corners (and ten mismatch samples where
+the row has them).
+
+| row | limit | typical | worst | where |
+|---|---|---|---|---|
+| PA output error at 15 dBm | +-1.5 dB | 0.04 dB | -0.02 to 0.04 dB | slow, tt |
+| PA output error at 23 dBm | +-1.0 dB | 0.04 dB | 0.28 dB | fast |
+| PA output error at 29 dBm | +-1.0 dB | 0.04 dB | 0.24 dB | fast |
+| settling from TXEN, 15 / 23 / 29 dBm | 10 us | 4.71 / 1.99 / 1.38 us | 5.45 / 2.24 / 1.67 us | fast / slow / slow |
+| excursion above target | 1 dB | 0.04 dB | 0.28 dB | fast, 23 dBm |
+| overshoot of a 1 dB step at 25 dBm | 20% | 0.05% | 0.14% | slow |
+| adder phase margin | 45 deg | 66.9 deg | 66.1 deg | slow |
+| integrator phase margin | 45 deg | 97.1 deg | 92.8 deg | fast |
+| supply current at 29 dBm | 1.6 mA | 0.614 mA | | typical only |
+| peak HBT V_CE | 1.2 V | 0.82 V | 0.89 V | slow |
+| detector drift at 0 dBm | +-0.5 dB | 0.21 dB | 0.25 dB | mismatch sample 5 |
+| detector drift at -15 dBm | +-1.5 dB | 0.08 dB | 0.36 dB | mismatch sample 5 |
+| detector 15 dB step, 10 to 90% | 1 us | 0.15 us | 0.16 us | slow |
+| pedestal, V_APC 0.5 us after TXEN | 0.7 to 0.9 V | 0.81 V | 0.87 V | slow |
+| follower gate below VDD at 29 dBm | 0.2 V | 0.94 V | 0.57 V | slow |
+| model against transistors | 0.3 dB | not built | | |
+
+The stretch rows: drift at 0 dBm is within +-0.25 dB at every corner (0.22 dB at fast), and
+settling is within 5 us at 23 and 29 dBm but takes 5.45 us at 15 dBm at the fast corner.
+What is not built yet is listed in signoff/pending.
 
 ## Use
 
