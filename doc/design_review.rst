@@ -34,8 +34,9 @@ findings 1 and 2 below. Each case is kept with the run or row that now covers it
        between the pedestal and 29 dBm, leaving 70 mV of integrator output headroom against
        VDD - 0.3 V.
      - medium
-     - The follower is seven 20/0.5 um devices. Its gate needs 2.51 V for V_APC = 1.45 V
+     - The follower is 140/0.5 um in 14 fingers. Its gate needs 2.51 V for V_APC = 1.45 V
        at 205 uA at that corner (DC sweep of the follower alone), 0.29 V inside VDD - 0.2 V.
+       In the 29 dBm loop at that corner the gate stays 0.57 V below VDD.
      - loop29 at the slow corner (pout_err_29dbm, settle_29dbm) and the project row
        gate_margin_29dbm on the gate's distance from VDD.
    * - 4. At -40 C with no RF the adder output is G phi ln N = 47 mV, near the op-amp
@@ -43,7 +44,8 @@ findings 1 and 2 below. Each case is kept with the run or row that now covers it
      - medium
      - The adder op-amp output is linear down to 0.03 V. The adder may rest at its floor
        while TXEN is low and must recover within the pedestal step.
-     - loop15 at the slow corner (settle_15dbm, excursion_15dbm).
+     - loop15 at the slow corner (settle_15dbm, excursion_15dbm). The op-amp keeps 29.5 dB
+       of open-loop gain with its output at 30 mV (typical).
    * - 5. The supply and bias shares were under-counted by about 50 uA.
      - low
      - Budget restated at about 0.62 mA. The 1.6 mA limit is not at risk.
