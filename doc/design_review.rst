@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed against the specification before design work, by reading and hand
 calculation. Two further cases came from a second reading of the plan and duplicate
-findings 1 and 2 below. Each case is kept with the run or row that now covers it.
+findings 1 and 2 below. Each case is kept with the run or row that now covers it. Figures are
+from the schematic: the 0.57 V gate margin from the CI sign-off run of commit d35d6d3, the
+follower sweep and the op-amp gain at 30 mV from single-cell runs made while the cells were
+sized, which are not kept.
 
 .. list-table::
    :header-rows: 1

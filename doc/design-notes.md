@@ -1,7 +1,9 @@
 # Design notes
 
 Each entry is a failure met while designing, with its cause and the fix. Figures are from the
-schematic unless an entry says otherwise.
+schematic. Unless an entry names another run, they come from runs of single benches (under
+`signoff sim` at one corner, or under ngspice alone) made while the cells were sized, before
+commit 1e36e4d, and those runs are not kept.
 
 ## Loop transient too slow for CI
 
@@ -15,7 +17,7 @@ reltol 1e-4 (about 0.05 dB). A loop run now takes about 6 to 10 CPU minutes.
 
 ## Sign-off run over the CPU budget
 
-The first whole sign-off run took 172 CPU minutes on 8 cores (22 minutes of wall time),
+The first whole sign-off run, made of the tree before commit 1e36e4d, took 172 CPU minutes on 8 cores (22 minutes of wall time),
 against a budget of 125. In the detector sweep the 72 OSDI rppd instances took about a quarter
 of the time. The adder now uses 40 kohm units (one for R_in' and five for R_fb, on each side)
 in place of 10 kohm units, R_int and R_set are two 100 kohm units each, the step bench runs
@@ -25,10 +27,11 @@ limit gave no gain, because the truncation error sets the step at the larger RF 
 ## Pedestal high at the slow corner
 
 The project row pedestal_15dbm read 0.919 V at the slow corner, above its 0.90 V limit, in the
-first whole run. The pedestal reference is 10 uA into an rppd resistor, so it follows the sheet
+first whole sign-off run, made of the tree before commit 1e36e4d. The pedestal reference is 10 uA into an rppd resistor, so it follows the sheet
 resistance (wcs and -40 C), and V_APC lands about 30 mV above the reference and ramps by a
 further 15 mV in the first 0.5 us. The reference resistor was cut from 80 to 75 kohm, which
-centres the spread (0.755 V at the fast corner after the change).
+centres the spread: 0.755 V at the fast corner and 0.869 V at the slow corner in the CI
+sign-off run of commit d35d6d3.
 
 ## Detector and bias
 
