@@ -7,12 +7,13 @@ XMN_p vbp vbn vss vss sg13_hv_nmos w=2u l=2u ng=1
 XMP_p vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ; PMOS unit, 10 uA
 
 * SINK LINE
-* Every finger below is one 4u/2u unit. Emitter currents are 5 and 9 units,
-* so N = 9/5 is set by finger count alone.
+* Every finger below is one 4u/2u unit. Emitter currents are 5 and 8 units,
+* so N = 8/5 is set by finger count alone. N = 1.6 centres the -15 dBm drift
+* once R_f gives the adder gain its tempco.
 XMP_s vbs vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=3 ; 3 PMOS units, 30 uA
 XMN_s vbs vbs vss vss sg13_hv_nmos w=20u l=2u ng=5 ; 6 uA a unit, low V_DS,sat
 XMN_r er vbs vss vss sg13_hv_nmos w=20u l=2u ng=5 ; 30 uA
-XMN_f ef vbs vss vss sg13_hv_nmos w=36u l=2u ng=9 ; 54 uA
+XMN_f ef vbs vss vss sg13_hv_nmos w=32u l=2u ng=8 ; 48 uA
 
 * VB REPLICA
 * 30 uA through a follower replica, a copy of Q_rect and the 0.45 V drop
@@ -24,6 +25,6 @@ XR_d xe vss vss rppd w=1u l=58.1u b=0 ; 15 kohm
 * VB FOLLOWERS
 * Same finger and current density as the replica
 XMN_vr vdd vbg vbr vss sg13_hv_nmos w=100u l=1u ng=10 ; about 30 uA
-XMN_vf vdd vbg vbf vss sg13_hv_nmos w=180u l=1u ng=18 ; about 54 uA
+XMN_vf vdd vbg vbf vss sg13_hv_nmos w=160u l=1u ng=16 ; about 48 uA
 
 .ends bias

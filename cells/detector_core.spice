@@ -11,13 +11,16 @@ XC_br2 vbr vss cap_cmim w=60u l=60u
 XC_bf vbf vss cap_cmim w=60u l=60u
 
 * HOLD FILTERS
-XR_fd er vdet vss rppd w=2u l=77.1u b=0 ; 10 kohm unit
-XR_fr ef vref vss rppd w=2u l=77.1u b=0
+* R_f is rhigh, whose -2300 ppm/K against the adder's +170 ppm/K gives G a tempco of
+* about +500 ppm/K. That cancels the rectified term's fall with temperature at 0 dBm,
+* which the PTAT phi ln N alone cannot do without overshooting at -15 dBm.
+XR_fd er vdet vss rhigh w=2u l=14.3u b=0 ; 10 kohm
+XR_fr ef vref vss rhigh w=2u l=14.3u b=0
 XC_hd vdet vss cap_cmim w=58u l=58u ; 5 pF
 XC_hr vref vss cap_cmim w=58u l=58u
 
 * ADDER RESISTORS
-* 40 kohm units of the R_f width: R_in' is one unit and R_fb five, so G = 200k/(10k + 40k) = 4.
+* 40 kohm rppd units: R_in' is one unit and R_fb five, so G = 200k/(10k + 40k) = 4.
 XR_id vdet inp vss rppd w=2u l=309.1u b=0
 XR_ir vref inn vss rppd w=2u l=309.1u b=0
 XR_gd1 inp gd1 vss rppd w=2u l=309.1u b=0
