@@ -1,7 +1,16 @@
 PYTHON ?= python3
 CONFIG := signoff/sispac.toml
+JOBS ?= $(shell nproc)
 
-.PHONY: all setup test loop23 vset signoff ci clean
+# CROSSINGS AND MISMATCH
+# Outside CI, and run last on the circuit that CI passes, so that the records describe
+# one netlist. Each call keeps what signoff prints, and its CPU time, in a log.
+CROSSING_CORNERS ?= fast_low,slow_passive_bcs,fast_passive_wcs
+CROSSING_BENCHES ?= adder_ac integrator_ac pedestal_ac detstep drift loop15 loop29
+DRIFT_SAMPLES ?= 50
+LOOP15_SAMPLES ?= 10
+
+.PHONY: all setup test loop23 vset signoff ci clean crossings mismatch mismatch-drift mismatch-loop15
 
 all: loop23
 
@@ -26,6 +35,28 @@ signoff: setup
 
 ci:
 	bash .ci/run
+
+crossings: setup
+	status=0; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+	{ echo "CPU time of the shell and its children:"; times; } >> build/crossings.log; \
+	cat build/crossings.log; exit $$status
+
+mismatch: mismatch-drift mismatch-loop15
+
+mismatch-drift: setup
+	mkdir -p build/mismatch
+	status=0; signoff sim sweeps/mismatch.toml drift --corner tt --samples $(DRIFT_SAMPLES) \
+		-j $(JOBS) --out build/mismatch/drift > build/mismatch/drift.log 2>&1 || status=$$?; \
+	{ echo "CPU time of the shell and its children:"; times; } >> build/mismatch/drift.log; \
+	cat build/mismatch/drift.log; exit $$status
+
+mismatch-loop15: setup
+	mkdir -p build/mismatch
+	status=0; signoff sim sweeps/mismatch.toml loop15 --corner tt --samples $(LOOP15_SAMPLES) \
+		-j $(JOBS) --out build/mismatch/loop15 > build/mismatch/loop15.log 2>&1 || status=$$?; \
+	{ echo "CPU time of the shell and its children:"; times; } >> build/mismatch/loop15.log; \
+	cat build/mismatch/loop15.log; exit $$status
 
 clean:
 	rm -rf build

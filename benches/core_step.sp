@@ -1,0 +1,52 @@
+Detector core step, -16 to -1 dBm and back, fed by the bias cell
+
+.include lib/pa.sp
+
+* SUPPLY AND BIAS CURRENT
+vdd vdd 0 {vdd}
+ibias 0 ibias 10u
+ribias ibias 0 10meg
+
+* BIAS, CORE AND ADDER
+xbias ibias vbn vbp vbr vbf er ef vdd 0 bias
+xcore rfin vbr vbf er ef ap an va 0 detector_core
+xadd ap an va vbp vdd 0 opamp
+
+* INTEGRATOR INPUT AS LOAD
+* R_int is two 100 kohm units, as in the loop filter. The integrator holds its summing
+* node at the filtered set point, so the far end sits on a VSET level through 1 kohm.
+xri1 va ri1 0 rppd w=1u l=389u b=0
+xri2 ri1 vsum 0 rppd w=1u l=389u b=0
+rvset vset vsum 1k
+vvset vset 0 0.5
+
+* WIRES OUTSIDE THE CORE
+* Estimated loads of the top cell on the nets between blocks
+cw_rfin rfin 0 60f
+cw_er er 0 15f
+cw_ef ef 0 15f
+cw_vbr vbr 0 20f
+cw_vbf vbf 0 20f
+cw_ap ap 0 10f
+cw_an an 0 10f
+cw_va va 0 50f
+
+* RF LEVEL IN DBM
+vlvl lvl 0 pwl(0 -16 1.00u -16 1.01u -1 2.00u -1 2.01u -16 3.00u -16)
+xrf lvl rfin rf_source
+
+.options method=gear reltol=1e-3
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(va) v(lvl)
+tran 1n 3.0u 0 50p
+linearize v(va) v(lvl)
+let va = v(va)
+let lvl = v(lvl)
+wrdata detstep.txt va lvl
+.endc
+
+.end
