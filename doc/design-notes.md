@@ -76,3 +76,36 @@ sign-off run of commit d35d6d3.
   foreign characters and a numpy conversion take 3 s.
 - The running mean dropped end samples through float rounding. A small slack on the window
   edges fixed it.
+
+## Detector drift off centre at 0 dBm
+
+In the CI sign-off run of commit 031c89c drift_0dbm read +0.21 dB at -40 C and -0.18 dB at
+85 C at all three corners, while -15 dBm was centred (+0.08 and +0.06 dB).
+
+- At 0 dBm the rectified term is close to V1 - phi ln sqrt(2 pi V1/phi) (thesis, section IV.1.2
+  "Rectifier formulas"). Its slope is about -1.6 k/q at V1/phi = 11, and phi ln 1.8 adds only
+  +0.59 k/q, which leaves about -90 uV/K at the emitters, 0.003 dB/K at V_A. At -15 dBm the two
+  terms nearly cancel.
+- Every additive term (N, the VB replica's drop, the adder's load on the emitters) is read in dB
+  through the local slope, 19 mV/dB at -15 dBm against 124 mV/dB at 0 dBm, so it moves -15 dBm
+  about six times more than 0 dBm. The emitter load does add a gain term of phi/(R I), but it is
+  only about 0.4%, a tempco near 12 ppm/K, and its reference-side part has the wrong sign.
+- A tempco of the adder gain moves both levels by about the same number of dB. R_f is now rhigh
+  (-2300 ppm/K) in place of rppd (+170 ppm/K). It is a fifth of R_in, so G = R_fb/(R_f + R_in')
+  rises by about 490 ppm/K. The adder weights R_in' and R_fb stay rppd. This is the weighted sum
+  of a rectifier and a thermal signal with resistor tempcos taken into the weights, as in section
+  IV.2.1 and IV.4 of the thesis, with the reference junction as the thermal signal.
+- With R_f alone the drift was -0.05/+0.02 dB at 0 dBm and -0.20/+0.29 dB at -15 dBm (tt), so
+  the PTAT term was then too large at -15 dBm. N went from 9/5 to 8/5 (eight sink fingers) and
+  the reference-side VB follower from 18 to 16 fingers, which keeps its current density equal to
+  the replica's.
+
+| corner | 0 dBm, -40 / 85 C | -15 dBm, -40 / 85 C |
+|---|---|---|
+| tt | -0.021 / -0.005 dB | -0.021 / +0.125 dB |
+| slow | -0.051 / +0.020 dB | -0.066 / +0.162 dB |
+| fast | +0.023 / -0.040 dB | +0.031 / +0.086 dB |
+
+The table is from the drift bench on the schematic, one `signoff sim signoff/sispac.toml drift
+--samples 0` run at each corner of the tree of commit bfdb7c6. The VSET table was regenerated
+for the new core (commit 03e6d2a), and VSET at 15 dBm fell from 0.138 to 0.126 V.
