@@ -1,7 +1,9 @@
 PYTHON ?= python3
+# KLayout's Python, with the klayout module
+PYTHON_EXE ?= python3
 CONFIG := signoff/sispac.toml
 
-.PHONY: all setup test loop23 vset signoff ci clean
+.PHONY: all setup test loop23 vset layout signoff ci clean
 
 all: loop23
 
@@ -21,7 +23,10 @@ loop23: setup
 vset: setup
 	$(PYTHON) tools/vset_table.py
 
-signoff: setup
+layout:
+	$(PYTHON_EXE) layout/detector_core.py
+
+signoff: setup layout
 	signoff run $(CONFIG)
 
 ci:
