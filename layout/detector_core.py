@@ -292,5 +292,8 @@ vwire("Metal3", VA_X, row_y("gr5"), -6.0)
 label("Metal3", "va", VA_X, -5.5)
 label("Metal2", "vss", 0.0, RAIL_Y)
 
+# no timestamps, so that equal scripts give equal files
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
 OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUTPUT))
+layout.write(str(OUTPUT), options)
