@@ -93,9 +93,11 @@ def substrate_tap(x, y):
 
 
 # ADDER RESISTORS
-# Fourteen rppd rows, pitch 3 um, bodies from x = -154.55 to +154.55. The
-# _d and _r chains alternate row by row between two dummies tied to VSS.
-# Rows are rotated so that the PCell's first head is on the left.
+# Fourteen equal rppd rows, pitch 3 um, bodies from x = -154.55 to +154.55.
+# The _d and _r chains alternate row by row, so a gradient across the array
+# moves both gains alike, and a dummy on VSS at each end gives the outer rows
+# the same neighbours as the inner ones. Rows are rotated so that the PCell's
+# first head is on the left.
 
 LENGTH = 309.1
 PITCH = 3.0
@@ -174,7 +176,8 @@ for x in range(-150, 151, 50):
 
 # CAPACITORS
 # Row 1: C_br2, C_hd | C_hr, C_bf. Row 2 on the RFIN side: C_br1, and C_in
-# just above Q_rect. Coordinates are the lower left corners of the MIM.
+# just above Q_rect. The RF parts stay left of the axis, away from Q_ref's
+# C_bf. Coordinates are the lower left corners of the MIM.
 
 ROW1, ROW2 = 52.0, 122.0
 place(cmim_decouple, -154.0, ROW1)   # C_br2
@@ -193,8 +196,8 @@ via(VSS_LEFT, 48.5, "Metal2", "Metal5")
 
 # RECTIFIER AND REFERENCE
 # Q_rect and Q_ref in one orientation, 7.5 um apart about the axis x = 0,
-# between two dummies. Each device's base and collector meet on a Metal1 bar
-# on its outer side.
+# between two dummies, so that their V_BE cancel in V_DET - V_REF. Each
+# device's base and collector meet on a Metal1 bar on its outer side.
 
 HBT_Y = 90.0
 Q_RECT, Q_REF = -3.75, 3.75
@@ -229,7 +232,8 @@ for x in DUMMIES:
 
 
 # HOLD FILTERS
-# R_fd and R_fr stand mirrored about the axis, emitter end up.
+# R_f and C_hold mirrored about the axis, so that both R_f C_hold poles and
+# tempcos match. Emitter ends up.
 
 RF_Y = 62.0
 R_FD, R_FR = -6.0, 6.0
