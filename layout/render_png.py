@@ -1,4 +1,4 @@
-"""Generates doc/detector_core_layout.png from build/gds/detector_core.gds (run make layout first)."""
+"""Generates doc/detector_core_layout.png from build/gds/detector_core.gds: make layout, then $PYTHON_EXE layout/render_png.py."""
 import os
 from pathlib import Path
 
