@@ -1,4 +1,6 @@
 PYTHON ?= python3
+# KLayout's Python, with the klayout module
+PYTHON_EXE ?= python3
 CONFIG := signoff/sispac.toml
 JOBS ?= $(shell nproc)
 
@@ -10,7 +12,7 @@ CROSSING_BENCHES ?= adder_ac integrator_ac pedestal_ac detstep drift loop15 loop
 DRIFT_SAMPLES ?= 50
 LOOP15_SAMPLES ?= 10
 
-.PHONY: all setup test loop23 vset signoff ci clean crossings mismatch mismatch-drift mismatch-loop15
+.PHONY: all setup test loop23 vset layout signoff ci clean crossings mismatch mismatch-drift mismatch-loop15
 
 all: loop23
 
@@ -24,19 +26,22 @@ build/.setup: requirements.txt
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-loop23: setup
+loop23: setup layout
 	signoff sim $(CONFIG) loop23 --corner tt
 
-vset: setup
+vset: setup layout
 	$(PYTHON) tools/vset_table.py
 
-signoff: setup
+layout:
+	$(PYTHON_EXE) layout/detector_core.py
+
+signoff: setup layout
 	signoff run $(CONFIG)
 
 ci:
 	bash .ci/run
 
-crossings: setup
+crossings: setup layout
 	status=0; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
 	{ echo "CPU time of the shell and its children:"; times; } >> build/crossings.log; \
@@ -44,14 +49,14 @@ crossings: setup
 
 mismatch: mismatch-drift mismatch-loop15
 
-mismatch-drift: setup
+mismatch-drift: setup layout
 	mkdir -p build/mismatch
 	status=0; signoff sim sweeps/mismatch.toml drift --corner tt --samples $(DRIFT_SAMPLES) \
 		-j $(JOBS) --out build/mismatch/drift > build/mismatch/drift.log 2>&1 || status=$$?; \
 	{ echo "CPU time of the shell and its children:"; times; } >> build/mismatch/drift.log; \
 	cat build/mismatch/drift.log; exit $$status
 
-mismatch-loop15: setup
+mismatch-loop15: setup layout
 	mkdir -p build/mismatch
 	status=0; signoff sim sweeps/mismatch.toml loop15 --corner tt --samples $(LOOP15_SAMPLES) \
 		-j $(JOBS) --out build/mismatch/loop15 > build/mismatch/loop15.log 2>&1 || status=$$?; \
