@@ -23,10 +23,6 @@ vvset vset 0 0.5
 * WIRES OUTSIDE THE CORE
 * Estimated loads of the top cell on the nets between blocks
 cw_rfin rfin 0 60f
-cw_er er 0 15f
-cw_ef ef 0 15f
-cw_vbr vbr 0 20f
-cw_vbf vbf 0 20f
 cw_ap ap 0 10f
 cw_an an 0 10f
 cw_va va 0 50f

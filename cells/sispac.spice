@@ -9,12 +9,9 @@ xint ip in io vbp vdd vss opamp
 xbuf io vapc txh txl vbn vdd vss apc_buffer
 
 * ESTIMATED WIRE LOADS
-* Plain capacitors to VSS until the blocks are drawn and extracted.
+* Plain capacitors to VSS on the wires between blocks. The emitter and VB nets run
+* mostly inside the detector core, whose extracted netlist carries them.
 cw_rfin rfin vss 60f     ; pad to C_in
-cw_er er vss 15f
-cw_ef ef vss 15f
-cw_vbr vbr vss 20f
-cw_vbf vbf vss 20f
 cw_ap ap vss 10f
 cw_an an vss 10f
 cw_va va vss 50f         ; adder to loop filter
