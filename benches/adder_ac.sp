@@ -1,4 +1,4 @@
-Adder op-amp loop gain
+Adder op-amp loop gain at the loop's operating points
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -11,9 +11,9 @@ rtxen txen_s txen 1k
 rrfin rfin 0 50
 
 * ADDER OPERATING POINT
-* With no RF the adder rests near 0.06 V, where its output stage is close to
-* triode and the loop gain is low. The 2 uA drawn from its (-) input lifts V_A
-* by 0.4 V into the working range. An ideal current source adds nothing in AC.
+* With no RF the adder rests near 0.06 V. Current drawn from its (-) input lifts V_A
+* to each point that the loop holds (0.14, 0.40 and 0.88 V at 15, 23 and 29 dBm).
+* An ideal current source adds nothing in AC.
 iva an 0 2u
 
 * BLOCKS
@@ -41,38 +41,51 @@ cfilt vapc_f 0 1u
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Vectors made before the first analysis live in the const plot and outlast
+* each new operating point, so the loop keeps its state there.
+compose goals values 0.14 0.40 0.88
+let index = 0
+let va_2u = 0
+let slope = 0
+let pull = 0
+
+* PULL AGAINST V_A
+* V_A is linear in the pull above the floor, so its slope between 2 and 3 uA
+* sets the pull for each point. Each point is then checked on its own operating point.
 op
-let vapc_dc = v(vapc)
-let headroom = v(vdd) - v(io)
-echo "operating point: va $&v(va) V, io $&v(io) V, vapc $&v(vapc) V"
+let const.va_2u = v(va)
+alter iva dc = 3u
+op
+let const.slope = (v(va) - const.va_2u)/1u
 
-* A missed operating point leaves no file, so the post script reports no value.
-if abs(vapc_dc - 1.2) < 0.05 and headroom > 0.1
-  ac dec 50 1k 1g
+foreach point va014 va040 va088
+  let goal = const.goals[const.index]
+  let const.pull = 2u + (goal - const.va_2u)/const.slope
+  let const.index = const.index + 1
+  alter iva dc = $&const.pull
+  op
+  let goal = const.goals[const.index - 1]
+  let va_dc = v(va)
+  let vapc_dc = v(vapc)
+  let headroom = v(vdd) - v(io)
+  echo "$point: pull $&const.pull A, va $&va_dc V, io $&v(io) V, vapc $&vapc_dc V"
 
-  * RETURN RATIO
-  * The op-amp's own output over the net that it drives, negated.
-  let ratio = -v(va_o)/v(va)
-  let tre = real(ratio)
-  let tim = imag(ratio)
-  set wr_singlescale
-  set wr_vecnames
-  wrdata adder_ac.txt tre tim
+  * A missed point leaves no file, so the post script reports no value.
+  if abs(va_dc - goal) < 0.01 and abs(vapc_dc - 1.2) < 0.05 and headroom > 0.1
+    ac dec 50 1k 1g
 
-  * CROSSOVER
-  * The first point below unity gain, interpolated in log frequency.
-  let tmag = mag(ratio)
-  let points = length(tmag)
-  let first = vecmin(vector(points) + points*(tmag ge 1))
-  if first > 0 and first < points
-    let share = ln(tmag[first-1])/(ln(tmag[first-1]) - ln(tmag[first]))
-    let lower = ln(real(frequency[first-1]))
-    let upper = ln(real(frequency[first]))
-    let adder_ugf_mhz = exp(lower + share*(upper - lower))/1e6
-    echo "adder_ugf_mhz = $&adder_ugf_mhz"
+    * RETURN RATIO
+    * The op-amp's own output over the net that it drives, negated.
+    let ratio = -v(va_o)/v(va)
+    let tre = real(ratio)
+    let tim = imag(ratio)
+    wrdata adder_ac_{$point}.txt tre tim
+  else
+    echo "$point: operating point missed, no AC run"
   end
-else
-  echo "operating point missed, no AC run"
 end
 .endc
 .end

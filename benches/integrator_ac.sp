@@ -1,4 +1,4 @@
-Integrator op-amp loop gain
+Integrator op-amp loop gain over the V_APC range
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -31,9 +31,10 @@ rload vapc 0 10k
 cload vapc 0 20p
 
 * DC SERVO ON VSET
-* The integrator has no DC feedback of its own. The servo holds V_APC at 1.2 V
-* and is open above a few hertz.
-bset vset_s 0 v = v(va) - 0.5*(v(vapc_f) - 1.2)
+* The integrator has no DC feedback of its own. The servo holds V_APC at the
+* voltage on vgoal and is open above a few hertz.
+vgoal vgoal 0 1.2
+bset vset_s 0 v = v(va) - 0.5*(v(vapc_f) - v(vgoal))
 rset vset_s vset 1k
 rfilt vapc vapc_f 1meg
 cfilt vapc_f 0 1u
@@ -41,38 +42,38 @@ cfilt vapc_f 0 1u
 
 .control
 set num_threads=1
-op
-let vapc_dc = v(vapc)
-let headroom = v(vdd) - v(io)
-echo "operating point: va $&v(va) V, io $&v(io) V, vapc $&v(vapc) V"
+set wr_singlescale
+set wr_vecnames
 
-* A missed operating point leaves no file, so the post script reports no value.
-if abs(vapc_dc - 1.2) < 0.05 and headroom > 0.1
-  ac dec 50 1k 1g
+* V_APC POINTS
+* From the 0.80 V pedestal to the top of the PA control range. Vectors made
+* before the first analysis live in the const plot and outlast each new one.
+compose goals values 0.80 1.10 1.45
+let index = 0
 
-  * RETURN RATIO
-  * The op-amp's own output over the net that it drives, negated.
-  let ratio = -v(io_o)/v(io)
-  let tre = real(ratio)
-  let tim = imag(ratio)
-  set wr_singlescale
-  set wr_vecnames
-  wrdata integrator_ac.txt tre tim
+foreach point vapc080 vapc110 vapc145
+  let goal = const.goals[const.index]
+  let const.index = const.index + 1
+  alter vgoal dc = $&goal
+  op
+  let goal = const.goals[const.index - 1]
+  let vapc_dc = v(vapc)
+  let headroom = v(vdd) - v(io)
+  echo "$point: va $&v(va) V, io $&v(io) V, vapc $&vapc_dc V"
 
-  * CROSSOVER
-  * The first point below unity gain, interpolated in log frequency.
-  let tmag = mag(ratio)
-  let points = length(tmag)
-  let first = vecmin(vector(points) + points*(tmag ge 1))
-  if first > 0 and first < points
-    let share = ln(tmag[first-1])/(ln(tmag[first-1]) - ln(tmag[first]))
-    let lower = ln(real(frequency[first-1]))
-    let upper = ln(real(frequency[first]))
-    let integrator_ugf_mhz = exp(lower + share*(upper - lower))/1e6
-    echo "integrator_ugf_mhz = $&integrator_ugf_mhz"
+  * A missed point leaves no file, so the post script reports no value.
+  if abs(vapc_dc - goal) < 0.05 and headroom > 0.1
+    ac dec 50 1k 1g
+
+    * RETURN RATIO
+    * The op-amp's own output over the net that it drives, negated.
+    let ratio = -v(io_o)/v(io)
+    let tre = real(ratio)
+    let tim = imag(ratio)
+    wrdata integrator_ac_{$point}.txt tre tim
+  else
+    echo "$point: operating point missed, no AC run"
   end
-else
-  echo "operating point missed, no AC run"
 end
 .endc
 .end

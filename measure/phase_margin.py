@@ -1,10 +1,12 @@
 import argparse
+import re
 
 import numpy as np
 
 from measure.wrdata import MeasureError, read, run
 
 MODULE = "measure.phase_margin"
+NAME = re.compile(r"[a-z][a-z0-9]*")
 
 
 def measure(table):
@@ -49,11 +51,55 @@ def measure(table):
     ]
 
 
+def point(text):
+    """A NAME=FILE argument as (name, file); a bare FILE has no name."""
+    name, sign, path = text.rpartition("=")
+    if not sign:
+        return None, text
+    if not NAME.fullmatch(name):
+        raise argparse.ArgumentTypeError(f"point name {name!r} is not a lower-case word")
+    if not path:
+        raise argparse.ArgumentTypeError(f"point {name} has no file")
+    return name, path
+
+
+def worst(points):
+    """pm_deg as the lowest margin of the named points, then each point's own figures."""
+    figures = []
+    for name, results in points:
+        values = dict(results)
+        figures += [(f"pm_{name}_deg", values["pm_deg"]),
+                    (f"ugf_{name}_mhz", values["ugf_mhz"]),
+                    (f"dc_gain_{name}_db", values["dc_gain_db"])]
+    lowest = min(dict(results)["pm_deg"] for _, results in points)
+    return [("pm_deg", lowest)] + figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=MODULE)
-    parser.add_argument("file", help="relative paths are under SIGNOFF_DIR")
+    parser.add_argument("points", nargs="+", type=point, metavar="[NAME=]FILE",
+                        help="one file, or NAME=FILE for each operating point; "
+                             "relative paths are under SIGNOFF_DIR")
     args = parser.parse_args(argv)
-    run(MODULE, lambda: measure(read(args.file, "frequency", ["tre", "tim"])))
+
+    names = [name for name, _ in args.points]
+    if len(args.points) > 1:
+        if None in names:
+            parser.error("give every file a name (NAME=FILE) when there are several")
+        if len(set(names)) != len(names):
+            parser.error("point names repeat")
+
+    def load(path):
+        table = read(path, "frequency", ["tre", "tim"])
+        try:
+            return measure(table)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+
+    if names == [None]:
+        run(MODULE, lambda: load(args.points[0][1]))
+    else:
+        run(MODULE, lambda: worst([(name, load(path)) for name, path in args.points]))
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from scipy.optimize import brentq
 
 from measure import phase_margin
 from measure.wrdata import MeasureError
-from synth import case, figures, run_module
+from synth import case, figures, run_module, write_wrdata
 
 
 def ratio(f, gain, poles):
@@ -105,3 +105,54 @@ def test_phase_lead_at_crossover_fails():
     value = 1e4 / (1 + 1j * f / 1e3) / (1 - 1j * f / 2e5) ** 2
     with pytest.raises(MeasureError, match="not a stable loop"):
         phase_margin.measure({"frequency": f, "tre": value.real, "tim": value.imag})
+
+
+def points_run(tmp_path, *points):
+    args = []
+    for name, gain, poles in points:
+        args.append(f"{name}={write_wrdata(tmp_path / f'{name}.txt', table(gain, poles))}")
+    return run_module("phase_margin", *args)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_margin_of_several_points(tmp_path, order):
+    low = ("low", 1e4, [100.0, 300e3])
+    high = ("high", 1000, [1e3, 2e6])
+    done = points_run(tmp_path, *[low, high][::order])
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    low_crossover, low_margin = analytic(1e4, [100.0, 300e3])
+    _, high_margin = analytic(1000, [1e3, 2e6])
+    assert low_margin < high_margin - 20
+    assert result["pm_deg"] == pytest.approx(low_margin, abs=0.1)
+    assert result["pm_low_deg"] == pytest.approx(low_margin, abs=0.1)
+    assert result["pm_high_deg"] == pytest.approx(high_margin, abs=0.05)
+    assert result["ugf_low_mhz"] == pytest.approx(low_crossover / 1e6, rel=2e-3)
+    assert result["dc_gain_high_db"] == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("bad, message", [("does_not_exist.txt", "cannot read"),
+                                          ("ac_garbled.txt", "txt:3: ")])
+def test_bad_point_fails_all(tmp_path, bad, message):
+    good = write_wrdata(tmp_path / "good.txt", table(1000, [1e3, 2e6]))
+    done = run_module("phase_margin", f"good={good}", f"bad={case(bad)}")
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert done.stdout == ""
+
+
+def test_point_without_crossover_is_named(tmp_path):
+    good = write_wrdata(tmp_path / "good.txt", table(1000, [1e3, 2e6]))
+    flat = write_wrdata(tmp_path / "flat.txt", table(1000, [1e3, 2e6], stop=100e3))
+    done = run_module("phase_margin", f"good={good}", f"flat={flat}")
+    assert done.returncode != 0
+    assert "flat.txt: no crossover" in done.stderr
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("args", [["a.txt", "b.txt"], ["one=a.txt", "one=b.txt"],
+                                  ["One=a.txt", "two=b.txt"]])
+def test_points_need_distinct_names(args):
+    done = run_module("phase_margin", *args)
+    assert done.returncode != 0
+    assert done.stdout == ""
