@@ -7,10 +7,12 @@ xmtp2 txh txl vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1   ; drives the switch gates 
 xmtn2 txh txl vss vss sg13_hv_nmos w=2u l=0.5u ng=1
 
 * INTEGRATOR R_INT AND C_INT
-* R_int is two 100 kohm units, so R_int C_int = 200 kohm x 5.3 pF = 1.06 us.
+* R_int is two 100 kohm units, so R_int C_int = 200 kohm x 3.5 pF = 0.70 us. That brings
+* 15 dBm, the target of lowest loop gain, within 3.5 us of TXEN and puts the crossover at
+* 25 dBm near 450 kHz, well below the R_f C_hold and adder poles.
 xri1 va ri1 vss rppd w=1u l=389u b=0
 xri2 ri1 rin vss rppd w=1u l=389u b=0
-xcint opo sum cap_cmim w=59.4u l=59.4u              ; 5.3 pF
+xcint opo sum cap_cmim w=48.25u l=48.25u            ; 3.5 pF
 xmrn rin txh sum vss sg13_hv_nmos w=1u l=0.5u ng=1   ; R_int open with TXEN low
 
 * SET-POINT FILTER R_SET AND C_SET
@@ -19,7 +21,7 @@ xmrn rin txh sum vss sg13_hv_nmos w=1u l=0.5u ng=1   ; R_int open with TXEN low
 xrs1 vset rs1 vss rppd w=1u l=389u b=0
 xrs2 rs1 rsn vss rppd w=1u l=389u b=0
 xmsn rsn vdd vp vss sg13_hv_nmos w=1u l=0.5u ng=1
-xcset vp vss cap_cmim w=59.4u l=59.4u               ; 5.3 pF
+xcset vp vss cap_cmim w=48.25u l=48.25u             ; 3.5 pF
 
 * SWITCHES, TXEN HIGH
 * NMOS alone, because every switched node stays below 1.2 V with 3.0 V on the gates.
