@@ -6,7 +6,9 @@ calculation. Two further cases came from a second reading of the plan and duplic
 findings 1 and 2 below. Each case is kept with the run or row that now covers it. Figures are
 from the schematic: the 0.57 V gate margin from the CI sign-off run of commit d35d6d3, the
 follower sweep and the op-amp gain at 30 mV from single-cell runs made while the cells were
-sized, which are not kept.
+sized, which are not kept. Cases 7 to 9 were found after the first sign-off runs, from their
+figures and from the stability benches as built. Their figures come from runs of single
+benches on commit eedd9db (schematic), listed in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +59,26 @@ sized, which are not kept.
      - low
      - Budget restated at about 125 CPU minutes. Faults are aimed at short benches.
      - The CI wall time printed by the CI script.
+   * - 7. The loop gain is lowest at 15 dBm (k about 0.83), so with R_int C_int at 1.06 us
+       the approach from the pedestal took 4.72 us at typical and 5.45 us at the fast
+       corner, over the 5 us stretch row, while the step at 25 dBm overshot by 0.14% only.
+     - low
+     - C_int and C_set cut to 3.5 pF, an exact copy kept, so R_int C_int is 0.70 us and the
+       crossover at 25 dBm moves from 300 to 450 kHz, with a loop phase margin near 68 deg.
+     - loop15, loop23 and loop29 at every corner (settle rows and their stretch rows), the
+       step bench (overshoot) and pedestal_15dbm.
+   * - 8. The adder bench held V_A near 0.45 V only, while the loop holds it at 0.14, 0.40
+       and 0.88 V, and the output stage is weakest near its floor. The integrator bench held
+       V_APC at 1.2 V only.
+     - medium
+     - adder_ac sets each of the three V_A points on its own operating point, and
+       integrator_ac sets V_APC to 0.80, 1.10 and 1.45 V. The lowest margin is the figure,
+       and each point's margin is printed under its own name.
+     - adder_phase_margin and integrator_phase_margin at every corner, and the planted
+       Miller-node fault, which must fail adder_phase_margin.
+   * - 9. With TXEN low the integrator op-amp closes through the replica follower with C_int
+       in series with C_set on its output, a loop with no stability run.
+     - medium
+     - pedestal_ac breaks that loop at the op-amp output with TXEN low, at VSET of 0.14 and
+       0.88 V.
+     - The project row pedestal_phase_margin (at least 45 deg) at every corner.

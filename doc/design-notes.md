@@ -33,6 +33,37 @@ further 15 mV in the first 0.5 us. The reference resistor was cut from 80 to 75 
 centres the spread: 0.755 V at the fast corner and 0.869 V at the slow corner in the CI
 sign-off run of commit d35d6d3.
 
+## Slow approach at 15 dBm
+
+With R_int C_int at 1.06 us, loop15 took 4.72 us from TXEN to the 1 dB band at typical
+(loop15 at tt on merge commit 38eef2a) and 5.45 us at the fast corner (CI sign-off run of
+commit 1e36e4d), and was still moving in the last microsecond. The loop gain k is lowest at
+15 dBm (about 0.83), so the closed-loop time constant RC/k is about 1.3 us there, and the
+10 dB approach from the pedestal takes several of them. The loop had margin to spare: 0.14%
+overshoot at 25 dBm in the same CI run.
+
+C_int and C_set were cut from 5.3 to 3.5 pF, still an exact copy, so R_int C_int is 0.70 us.
+The crossover at 25 dBm, where k peaks near 2, moves from 300 to 450 kHz. By hand, the
+R_f C_hold pole (3.2 MHz), the adder's closed loop (crossover 2.3 to 2.5 MHz in adder_ac) and
+the follower with its load (above 8 MHz) take at most about 22 deg of phase at 450 kHz,
+against 15 deg at 300 kHz, so the loop keeps at least about 68 deg. The step bench shows a
+first-order response, 63% of the step in 0.25 to 0.38 us and no overshoot above 0.01%.
+
+A 2.65 pF trial (0.53 us) settled in 2.29 us at typical, but the integrator ramps faster in
+the first 0.5 us, so the pedestal rose by 24 mV against 12 mV for 3.5 pF. We kept 3.5 pF,
+which meets the 3.5 us aim at typical and leaves more of the pedestal row at the slow
+corner, where the pedestal lies closest to its 0.90 V limit.
+
+Figures for 3.5 pF, from runs of single benches on commit eedd9db:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| settling at 15 / 23 / 29 dBm | 3.06 / 1.24 / 0.83 us | 2.30 / 1.26 / 0.89 us | 3.90 / 1.19 / 0.73 us |
+| PA output error at 15 / 23 / 29 dBm | 0.04 / 0.04 / 0.04 dB | 0.30 / 0.18 / 0.28 dB | -0.33 / -0.08 / -0.15 dB |
+| largest excursion above target | 0.04 dB | 0.30 dB (15 dBm) | 0 dB |
+| pedestal, V_APC 0.5 us after TXEN | 0.826 V | 0.881 V | 0.767 V |
+| overshoot of the 1 dB step at 25 dBm | 0.003% | 0.009% | 0.006% |
+
 ## Detector and bias
 
 - vbf sat 3.8 mV above vbr. The first VB followers were 4/2 um units in moderate inversion
@@ -69,6 +100,24 @@ sign-off run of commit d35d6d3.
 - The phase-margin script unwrapped the phase and printed 252.6 deg for an adder with its
   Miller capacitor on the mirror node, a circuit that swings from 2 mV to 3.2 V in a
   transient. A margin above 180 deg is now an error, with a test.
+- The adder bench held V_A near 0.45 V only, while the loop holds it at about 0.14, 0.40 and
+  0.88 V at 15, 23 and 29 dBm. The bench now sets each of the three by its pull on the (-)
+  input, from the slope of V_A against the pull, and checks each operating point before its
+  AC run. The integrator bench moves its servo to V_APC = 0.80, 1.10 and 1.45 V. The lowest
+  margin is the row. It is 64.7 deg for the adder (slow, V_A = 0.88 V) and 93.1 deg for the
+  integrator (fast, V_APC = 0.80 V). The adder's margin is highest at 0.14 V, where its loop
+  gain is lowest (46 to 52 dB at 1 kHz). With the Miller capacitor's inner plate on VSS the
+  adder reads -24 to -53 deg over the three points at typical.
+- The integrator op-amp's loop with TXEN low, closed through the pedestal replica with C_int
+  in series with C_set on its output, had no stability run. The pedestal bench breaks that
+  loop at the op-amp output with TXEN low, at both ends of the VSET table. It reads
+  84.5 deg at the fast corner with VSET at 0.14 V, 87.9 deg at typical and 91.4 deg at the
+  slow corner.
+- A vector made in the control block belongs to the current plot, and each operating point
+  makes a new one, so the first multi-point deck lost its loop state at the next point. The
+  state is now made before the first analysis, in the const plot, and written as const.NAME. A file
+  name written as `adder_ac_$point.txt` read a variable called `point.txt`, and is now
+  written with `{$point}`.
 
 ## Measurement
 
