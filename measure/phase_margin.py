@@ -53,7 +53,7 @@ def measure(table):
 
 def point(text):
     """A NAME=FILE argument as (name, file); a bare FILE has no name."""
-    name, sign, path = text.rpartition("=")
+    name, sign, path = text.partition("=")
     if not sign:
         return None, text
     if not NAME.fullmatch(name):
