@@ -107,7 +107,9 @@ Figures for 3.5 pF, from runs of single benches on commit eedd9db:
   margin is the row. It is 64.7 deg for the adder (slow, V_A = 0.88 V) and 93.1 deg for the
   integrator (fast, V_APC = 0.80 V). The adder's margin is highest at 0.14 V, where its loop
   gain is lowest (46 to 52 dB at 1 kHz). With the Miller capacitor's inner plate on VSS the
-  adder reads -24 to -53 deg over the three points at typical.
+  adder reads -24 to -53 deg over the three points at typical, and its lowest margin is
+  -45.5 to -61.0 deg over the corners in the fault run (`signoff run --only faults` on
+  commit e20688a).
 - The integrator op-amp's loop with TXEN low, closed through the pedestal replica with C_int
   in series with C_set on its output, had no stability run. The pedestal bench breaks that
   loop at the op-amp output with TXEN low, at both ends of the VSET table. It reads
