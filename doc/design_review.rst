@@ -8,7 +8,10 @@ from the schematic: the 0.57 V gate margin from the CI sign-off run of commit d3
 follower sweep and the op-amp gain at 30 mV from single-cell runs made while the cells were
 sized, which are not kept. Cases 7 to 9 were found after the first sign-off runs, from their
 figures and from the stability benches as built. Their figures come from runs of single
-benches on commit eedd9db (schematic), listed in the design notes.
+benches on commit eedd9db (schematic), listed in the design notes. Case 10 came from the
+same sign-off runs, and its figures from drift runs on commit bfdb7c6 (schematic). Cases 11
+to 14 come from the review of the plan for drawing the detector core, made before it was
+drawn.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +85,37 @@ benches on commit eedd9db (schematic), listed in the design notes.
      - pedestal_ac breaks that loop at the op-amp output with TXEN low, at VSET of 0.14 and
        0.88 V.
      - The project row pedestal_phase_margin (at least 45 deg) at every corner.
+   * - 10. drift_0dbm read +0.21 dB at -40 C and -0.18 dB at 85 C at all three corners, a
+       systematic slope, while -15 dBm was centred. The PTAT phi ln N moves -15 dBm about six
+       times more in dB than 0 dBm, so N alone cannot centre both.
+     - low
+     - R_f is rhigh, so the adder gain G = R_fb/(R_f + R_in') gains a tempco of about
+       +490 ppm/K, which moves both levels by about the same number of dB, and N is 8/5 in
+       place of 9/5. At tt the drift is -0.02/-0.01 dB at 0 dBm and -0.02/+0.12 dB at -15 dBm.
+     - drift_0dbm, drift_m15dbm and their mismatch rows at every corner, on the extracted
+       core, and the drift record of the mismatch run.
+   * - 11. A layout drawn from a core netlist that the drift repair then changes fails LVS,
+       and crossing or mismatch records taken meanwhile describe another circuit.
+     - medium
+     - The core's netlist was settled (commit bfdb7c6) before it was drawn. The crossing and
+       mismatch runs were made last, on the extracted core.
+     - LVS of detector_core in its own configuration.
+   * - 12. The core's own row, fed from ideal emitter currents and a fixed VB, would miss any
+       repair made in the bias cell and let the emitters move with temperature.
+     - medium
+     - The core_step bench drives the core from the bias cell, with IBIAS through its source
+       impedance, and loads it with the adder op-amp and R_int.
+     - detector_step in the core's own configuration, at every corner.
+   * - 13. Dummy npn13G2s at zero current could stall the self-heating solution at -40 C in
+       every slow-corner run on the extracted core.
+     - medium
+     - The dummies are tied fully to VSS. A placement with them was extracted, and loop29
+       and drift at the slow corner ran on it without a stall, at the same CPU time as
+       without them (drift 91 against 94 s), so they stay.
+     - Every slow-corner row on the extracted core.
+   * - 14. A Miller capacitor moved from the zero node to the first-stage output costs only
+       about 4 deg, so as a planted fault it is not caught.
+     - low
+     - The planted fault puts the capacitor's inner plate on VSS, which removes the pole
+       splitting.
+     - The fault entry on adder_phase_margin, which reads -61 to -46 deg under it.

@@ -133,8 +133,8 @@ Figures for 3.5 pF, from runs of single benches on commit eedd9db:
 In the CI sign-off run of commit 031c89c drift_0dbm read +0.21 dB at -40 C and -0.18 dB at
 85 C at all three corners, while -15 dBm was centred (+0.08 and +0.06 dB).
 
-- At 0 dBm the rectified term is close to V1 - phi ln sqrt(2 pi V1/phi) (thesis, section IV.1.2
-  "Rectifier formulas"). Its slope is about -1.6 k/q at V1/phi = 11, and phi ln 1.8 adds only
+- At 0 dBm the rectified term is close to V1 - phi ln sqrt(2 pi V1/phi) (M. Koort, "Transmitter
+  Power Control in Wireless Communication Systems", section IV.1.2 "Rectifier formulas"). Its slope is about -1.6 k/q at V1/phi = 11, and phi ln 1.8 adds only
   +0.59 k/q, which leaves about -90 uV/K at the emitters, 0.003 dB/K at V_A. At -15 dBm the two
   terms nearly cancel.
 - Every additive term (N, the VB replica's drop, the adder's load on the emitters) is read in dB
@@ -144,8 +144,8 @@ In the CI sign-off run of commit 031c89c drift_0dbm read +0.21 dB at -40 C and -
 - A tempco of the adder gain moves both levels by about the same number of dB. R_f is now rhigh
   (-2300 ppm/K) in place of rppd (+170 ppm/K). It is a fifth of R_in, so G = R_fb/(R_f + R_in')
   rises by about 490 ppm/K. The adder weights R_in' and R_fb stay rppd. This is the weighted sum
-  of a rectifier and a thermal signal with resistor tempcos taken into the weights, as in section
-  IV.2.1 and IV.4 of the thesis, with the reference junction as the thermal signal.
+  of a rectifier and a thermal signal with resistor tempcos taken into the weights, as in sections
+  IV.2.1 and IV.4 of the same thesis, with the reference junction as the thermal signal.
 - With R_f alone the drift was -0.05/+0.02 dB at 0 dBm and -0.20/+0.29 dB at -15 dBm (tt), so
   the PTAT term was then too large at -15 dBm. N went from 9/5 to 8/5 (eight sink fingers) and
   the reference-side VB follower from 18 to 16 fingers, which keeps its current density equal to
@@ -160,3 +160,15 @@ In the CI sign-off run of commit 031c89c drift_0dbm read +0.21 dB at -40 C and -
 The table is from the drift bench on the schematic, one `signoff sim signoff/sispac.toml drift
 --samples 0` run at each corner of the tree of commit bfdb7c6. The VSET table was regenerated
 for the new core (commit 03e6d2a), and VSET at 15 dBm fell from 0.138 to 0.126 V.
+
+## Detector core layout
+
+- In the first placement C_in sat about 45 um from Q_rect, and er and VB ran on 0.5 um lines.
+  C_in now sits directly above Q_rect, and those lines are 1 to 3 um wide. The extracted er
+  carries 29 fF, most of it C_in's bottom plate.
+- The GDS changed from build to build through its timestamp. It is written without
+  timestamps, so the same script gives the same file.
+- On the extracted core, loop29 at the slow corner read 0.07 dB above the schematic while the
+  top cell still carried the estimated loads of er, ef, vbr and vbf, which the extraction now
+  holds. Those four loads were taken out of the top cell and of the core_step bench, and the
+  VSET table was taken again from the typical sweep of the extracted core (commit 5999880).
