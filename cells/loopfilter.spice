@@ -34,13 +34,14 @@ xmrepn reps txl opn vss sg13_hv_nmos w=1u l=0.5u ng=1 ; replica source to (-)
 xmholdn sum txl vp vss sg13_hv_nmos w=1u l=0.5u ng=1  ; summing plate held at V_P
 
 * PEDESTAL REFERENCE
-* 10 uA into 75 kohm. V_APC settles about 30 mV above this reference, because the PMOS unit
-* runs at a larger V_DS than its diode, so the pedestal lands near 0.80 V, 10 dB below the
-* lowest target. The spread over corners follows the rppd sheet (about 0.86 V at slow).
+* 10 uA into 72 kohm. V_APC settles about 30 mV above this reference, because the PMOS unit
+* runs at a larger V_DS than its diode, and the integrator adds about 12 mV in the first
+* 0.5 us, so the pedestal lands near 0.80 V, 10 dB below the lowest target. The spread
+* over corners follows the rppd sheet, highest with wcs resistors at 85 C.
 xmped ped vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1     ; PMOS unit, 10 uA
-xrp1 ped rp1 vss rppd w=1u l=97u b=0
-xrp2 rp1 rp2 vss rppd w=1u l=97u b=0
-xrp3 rp2 vss vss rppd w=1u l=97u b=0
+xrp1 ped rp1 vss rppd w=1u l=93.3u b=0
+xrp2 rp1 rp2 vss rppd w=1u l=93.3u b=0
+xrp3 rp2 vss vss rppd w=1u l=93.3u b=0
 
 * PEDESTAL REPLICA FOLLOWER
 * One seventh of the V_APC follower at 20 uA, the follower's current density at

@@ -64,6 +64,17 @@ Figures for 3.5 pF, from runs of single benches on commit eedd9db:
 | pedestal, V_APC 0.5 us after TXEN | 0.826 V | 0.881 V | 0.767 V |
 | overshoot of the 1 dB step at 25 dBm | 0.003% | 0.009% | 0.006% |
 
+## Pedestal high at a crossing
+
+The first `make crossings` run (commit 5999880, extracted core) read the project row
+pedestal_15dbm at 0.902 V with ff MOS, wcs passives, 3.6 V and 85 C, over its 0.90 V limit.
+Over the three CI corners and the crossings the pedestal spanned 0.755 to 0.902 V, centred
+near 0.83 V, because the smaller C_int lets the integrator add about 12 mV more in the first
+0.5 us. The reference resistor was cut from 75 to 72 kohm (three 93.3 um units), which
+re-centres the span: 0.729 to 0.872 V over the crossings and 0.740 to 0.851 V at the fast and
+slow corners (loop15 runs of single corners on the changed tree). loop15 at the fast corner
+now settles in 4.32 us, against 3.90 us, because it climbs from a lower pedestal.
+
 ## Detector and bias
 
 - vbf sat 3.8 mV above vbr. The first VB followers were 4/2 um units in moderate inversion
