@@ -49,19 +49,15 @@ crossings: setup layout
 
 mismatch: mismatch-drift mismatch-loop15
 
-mismatch-drift: setup layout
-	mkdir -p build/mismatch
-	status=0; signoff sim sweeps/mismatch.toml drift --corner tt --samples $(DRIFT_SAMPLES) \
-		-j $(JOBS) --out build/mismatch/drift > build/mismatch/drift.log 2>&1 || status=$$?; \
-	{ echo "CPU time of the shell and its children:"; times; } >> build/mismatch/drift.log; \
-	cat build/mismatch/drift.log; exit $$status
+SAMPLES_drift = $(DRIFT_SAMPLES)
+SAMPLES_loop15 = $(LOOP15_SAMPLES)
 
-mismatch-loop15: setup layout
+mismatch-drift mismatch-loop15: mismatch-%: setup layout
 	mkdir -p build/mismatch
-	status=0; signoff sim sweeps/mismatch.toml loop15 --corner tt --samples $(LOOP15_SAMPLES) \
-		-j $(JOBS) --out build/mismatch/loop15 > build/mismatch/loop15.log 2>&1 || status=$$?; \
-	{ echo "CPU time of the shell and its children:"; times; } >> build/mismatch/loop15.log; \
-	cat build/mismatch/loop15.log; exit $$status
+	status=0; signoff sim sweeps/mismatch.toml $* --corner tt --samples $(SAMPLES_$*) \
+		-j $(JOBS) --out build/mismatch/$* > build/mismatch/$*.log 2>&1 || status=$$?; \
+	{ echo "CPU time of the shell and its children:"; times; } >> build/mismatch/$*.log; \
+	cat build/mismatch/$*.log; exit $$status
 
 clean:
 	rm -rf build
