@@ -57,6 +57,10 @@ Of the first line, the V_BE difference of the pair alone is 3.5 mV and the two V
 differ by 1.1 mV.
 
 The HBT pair dominates. Since the kit's spread does not shrink with emitter area, only
-separate unit devices in parallel average it: four units on each side would halve it. The
-op-amp's input pair and mirror at four times their area would halve its part too. Together
-they would bring V_A to about 8 mV sigma. Neither change is made yet.
+separate unit devices in parallel average it. We tried two changes on the same DC bench
+(schematic, 20 samples, not kept): four unit npn13G2s on each side took the pair's V_BE
+difference from 3.5 to 2.0 mV, and the op-amp's input pair and mirror at four times their
+area (80/2 um) took both op-amp offsets to 1.1 mV. Together they brought V_A from 15 to
+11 mV only, because the two VB followers (1.1 mV) and the emitter sinks then dominate
+V_DET - V_REF. A further cut needs the followers and sinks enlarged as well, and the core
+drawn again. None of these changes is made yet.
