@@ -11,8 +11,9 @@ CROSSING_CORNERS ?= fast_low,slow_passive_bcs,fast_passive_wcs
 CROSSING_BENCHES ?= adder_ac integrator_ac pedestal_ac detstep drift loop15 loop29
 DRIFT_SAMPLES ?= 50
 LOOP15_SAMPLES ?= 10
+BURST_CORNERS ?= tt,slow,fast
 
-.PHONY: all setup test loop23 vset layout signoff ci clean crossings mismatch mismatch-drift mismatch-loop15
+.PHONY: all setup test loop23 vset datasheet layout model model-speed signoff ci clean crossings mismatch mismatch-drift mismatch-loop15 bursts
 
 all: loop23
 
@@ -32,10 +33,27 @@ loop23: setup layout
 vset: setup layout
 	$(PYTHON) tools/vset_table.py
 
+# DATASHEET
+# The detector sweep is run here at tt. The loop curves come from a finished
+# sign-off run, named by SIGNOFF_RUN.
+SIGNOFF_RUN ?= build/signoff/sispac/spec
+
+datasheet: setup layout model
+	$(PYTHON) -m tools.datasheet $(SIGNOFF_RUN)
+
 layout:
 	$(PYTHON_EXE) layout/detector_core.py
 
-signoff: setup layout
+model: build/model/sispac_env.osdi
+
+build/model/sispac_env.osdi: model/sispac_env.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model-speed: setup layout model
+	signoff sim sweeps/model_speed.toml speed --corner tt --samples 0 --out build/model_speed
+
+signoff: setup layout model
 	signoff run $(CONFIG)
 
 ci:
@@ -58,6 +76,21 @@ mismatch-drift mismatch-loop15: mismatch-%: setup layout
 		-j $(JOBS) --out build/mismatch/$* > build/mismatch/$*.log 2>&1 || status=$$?; \
 	{ echo "CPU time of the shell and its children:"; times; } >> build/mismatch/$*.log; \
 	cat build/mismatch/$*.log; exit $$status
+
+# BURST SEQUENCE
+# Outside CI. The envelope model is fitted at each corner and run through nine slots,
+# and the record in doc/ is written from the run. Each corner's bench runs its two
+# block runs one at a time, so -j 3 keeps three ngspice runs at most.
+bursts: setup layout model
+	mkdir -p build
+	status=0; start=$$(date +%s); \
+	signoff sim sweeps/bursts.toml bursts --corner $(BURST_CORNERS) --samples 0 -j 3 \
+		--out build/bursts > build/bursts.log 2>&1 || status=$$?; \
+	echo "Wall time: $$(( $$(date +%s) - start )) s" >> build/bursts.log; \
+	{ echo "CPU time of the shell and its children:"; times; } >> build/bursts.log; \
+	cat build/bursts.log; \
+	if [ $$status -eq 0 ]; then $(PYTHON) tools/bursts_record.py --corners $(BURST_CORNERS) || status=$$?; fi; \
+	exit $$status
 
 clean:
 	rm -rf build

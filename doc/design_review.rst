@@ -11,7 +11,8 @@ figures and from the stability benches as built. Their figures come from runs of
 benches on commit eedd9db (schematic), listed in the design notes. Case 10 came from the
 same sign-off runs, and its figures from drift runs on commit bfdb7c6 (schematic). Cases 11
 to 14 come from the review of the plan for drawing the detector core, made before it was
-drawn.
+drawn, and cases 15 to 19 from the review of the plan for the envelope model, its bursts and
+the datasheet, made before the model was written.
 
 .. list-table::
    :header-rows: 1
@@ -119,3 +120,46 @@ drawn.
      - The planted fault puts the capacitor's inner plate on VSS, which removes the pole
        splitting.
      - The fault entry on adder_phase_margin, which reads -61 to -46 deg under it.
+   * - 15. Both loops settle where V_A = VSET, so agreement on the settled output checks only
+       the detector fit. An R_int C_int or follower gain wrong by 2x leaves it unchanged, and a
+       transistor loop preset near its end point hides about 20% of a true difference.
+     - high
+     - The transistor loops of the model bench start from a real TXEN edge (10 us at 15 dBm,
+       5 us at 23 and 29 dBm). Model and transistors are also compared on settling at 15 dBm
+       and on the pedestal, and the detector block run starts at -28 dBm, below the pedestal.
+     - model_agreement, and the project rows model_settle_agreement (within 0.5 us) and
+       model_pedestal_agreement (within 20 mV), at every corner.
+   * - 16. A 1.8 GHz carrier in the bench PA holds every model run near a 50 ps step, about
+       92 million points a corner for the bursts.
+     - high
+     - pa_envelope beside pa_chain carries the same PA, coupler and load with no carrier, and
+       a level node in dBm that the model reads. The detector block run keeps rf_source, so
+       RFIN's loading is in the fit.
+     - The envelope bench's model loops, `make model-speed` (the speed ratio in the README)
+       and `make bursts`.
+   * - 17. A slip that limits V_APC may sit upstream of the follower, where a follower-only run
+       never sees it, and an unclamped model that runs away crashes its bench, which is no
+       catch.
+     - high
+     - The V_APC path run takes the integrator op-amp, gate switch, follower and load to the
+       top of their range with TXEN high. The model's V_G clamp and V_APC limit are fitted to
+       it, and a limited loop prints its figures with a note. The planted slip, the gate
+       switch's PMOS driven by txh, was chosen from that run (V_APC at most 1.11 V at the slow
+       corner).
+     - The fault vapc_range on model_err_29dbm of the envelope bench, which read -7.84 dB at
+       the slow corner under the slip.
+   * - 18. An idt integrator keeps its state between bursts, so the return from 29 to 15 dBm
+       would start 0.6 V high, a 14 dB excursion that the circuit never shows.
+     - medium
+     - The integrator is a node written with ddt, pulled toward the pedestal gate voltage
+       with R_hold C = 1 us while TXEN is low and clamped to the op-amp's range.
+     - `make bursts`, whose record gives the gate voltage before every TXEN edge.
+   * - 19. Block runs at one corner are at one temperature, so a temperature coefficient in the
+       model could only be typed in, and curves taken from the three corners would mix process
+       and supply into temperature.
+     - medium
+     - phi in the model is kT/q of the run's own temperature, and the fit takes the corner's
+       temperature. detsweep carries the drift bench's three temperatures and is run at tt by
+       `make datasheet`.
+     - The model rows at the slow and fast corners, and the datasheet's detector transfer and
+       drift curves.

@@ -20,11 +20,11 @@ def runs_at(lvl, level):
     return list(zip(np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1))
 
 
-def plateau_means(table, path):
-    """Mean va over the second half of each needed plateau, by level."""
+def plateau_means(table, path, levels=LEVELS):
+    """Mean va over the second half of each plateau in levels, by level."""
     t, va, lvl = table["time"], table["va"], table["lvl"]
     means = {}
-    for level in LEVELS:
+    for level in levels:
         plateaus = [(t[first], t[last]) for first, last in runs_at(lvl, level)
                     if t[last] - t[first] >= MIN_PLATEAU]
         if not plateaus:
@@ -42,6 +42,15 @@ def worst(values):
     return max(values, key=abs)
 
 
+def referred_to_input(means, room, level):
+    """Shift of means from the 27 C curve at level, in dB through the 27 C slope there."""
+    slope = (room[level + 1] - room[level - 1]) / 2
+    if slope <= 0:
+        raise MeasureError(f"detector slope at {level:+g} dBm is {slope * 1e3:.3g} mV/dB "
+                           f"at 27 C, not positive")
+    return (means[level] - room[level]) / slope
+
+
 def measure(tables):
     means = {temp: plateau_means(table, path) for temp, (path, table) in tables.items()}
     room = means["p27"]
@@ -49,11 +58,7 @@ def measure(tables):
     figures = []
     details = []
     for name, level in POINTS.items():
-        slope = (room[level + 1] - room[level - 1]) / 2
-        if slope <= 0:
-            raise MeasureError(f"detector slope at {level:+g} dBm is {slope * 1e3:.3g} mV/dB "
-                               f"at 27 C, not positive")
-        drift = {temp: (means[temp][level] - room[level]) / slope for temp in ("m40", "p85")}
+        drift = {temp: referred_to_input(means[temp], room, level) for temp in ("m40", "p85")}
         figures.append((f"drift_{name}_db", worst([drift["m40"], drift["p85"]])))
         details += [(f"drift_{name}_{temp}_db", drift[temp]) for temp in ("m40", "p85")]
     return figures + details

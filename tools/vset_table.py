@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-COMMAND = ["signoff", "sim", "signoff/sispac.toml", "detsweep", "--corner", "tt"]
+COMMAND = ["signoff", "sim", "sweeps/datasheet.toml", "detsweep", "--corner", "tt",
+           "--samples", "0"]
 OUTPUT = ROOT / "benches" / "lib" / "vset.inc"
 
 # Coupler and tap loss between the PA and RFIN
@@ -14,7 +15,8 @@ LOSS_DB = 30
 TARGETS_DBM = (15, 17, 19, 21, 23, 25, 26, 27, 29)
 SWEEP_DBM = range(-16, 1)
 
-FIGURE = re.compile(r"(?<![\w.])(va_(?:m\d+|0))\s*=\s*([^\s,]+)")
+# The sweep prints every temperature. The table is taken at 27 C.
+FIGURE = re.compile(r"(?<![\w.])(va_p27_(?:m\d+|0))\s*=\s*([^\s,]+)")
 
 
 class TableError(Exception):
@@ -22,11 +24,11 @@ class TableError(Exception):
 
 
 def figure_name(level):
-    return "va_0" if level == 0 else f"va_m{-level}"
+    return "va_p27_0" if level == 0 else f"va_p27_m{-level}"
 
 
 def parse(text):
-    """Detector output in volts by level in dBm, from the sweep's printed figures."""
+    """Detector output at 27 C in volts by level in dBm, from the sweep's printed figures."""
     found = {}
     for name, token in FIGURE.findall(text):
         try:

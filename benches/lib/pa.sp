@@ -24,3 +24,14 @@ rsrc emf rfin 50
 rterm rfin 0 50
 cpad rfin 0 100f
 .ends rf_source
+
+* PA WITHOUT CARRIER
+* Same PA, coupler and load as pa_chain for the envelope model. The level node lvl
+* carries the available power at RFIN in dBm, as rf_source reads it (1 V = 1 dBm).
+.subckt pa_envelope vapc lvl env
+.param a_sat=11.22 v_th=1.207 v_t=0.14 loss_db=30
+benv env 0 v = {a_sat}/(1 + exp(-(v(vapc) - {v_th})/{v_t}))
+blvl lvl 0 v = 20*log10(max(v(env), 1e-9)) + 10 - {loss_db}
+rload vapc 0 10k
+cload vapc 0 20p
+.ends pa_envelope

@@ -1,0 +1,325 @@
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from measure import envfit, loop
+from measure.wrdata import MeasureError, note, read, run
+
+MODULE = "measure.envelope"
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "sispac_env.osdi"
+BENCHES = ROOT / "benches"
+
+TARGETS = (15, 23, 29)
+MODEL_STOP = 15e-6
+TRANSISTOR_STOP = {15: 10e-6, 23: 5e-6, 29: 5e-6}
+LIMIT_MARGIN = 0.01  # V
+LOG_TAIL = 15
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    values = {}
+    for name in names:
+        value = os.environ.get(name)
+        if not value:
+            raise MeasureError(f"{name} is not set; run this through signoff")
+        values[name] = value
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(values[name]):
+            raise MeasureError(f"{name} names a missing file: {values[name]}")
+    try:
+        vdd = float(values["SIGNOFF_VDD"])
+        temp = float(values["SIGNOFF_TEMP"])
+    except ValueError:
+        raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+    return Path(values["SIGNOFF_DIR"]), values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], vdd, temp
+
+
+# DECKS
+
+def includes(*paths):
+    return "".join(f".include {path}\n" for path in paths)
+
+
+def detector_deck(header, netlist):
+    return ("Detector block run\n" + includes(header, netlist, BENCHES / "lib" / "pa.sp")
+            + includes(BENCHES / "envelope" / "detector.inc") + ".end\n")
+
+
+def path_deck(header, netlist):
+    return ("V_APC path block run\n"
+            + includes(header, netlist, ROOT / "cells" / "sispac.spice")
+            + includes(BENCHES / "envelope" / "vapc_path.inc") + ".end\n")
+
+
+def transistor_deck(header, netlist, target, stop):
+    return (f"Transistor loop, {target} dBm target\n"
+            + includes(header, netlist, ROOT / "cells" / "sispac.spice",
+                       BENCHES / "lib" / "pa.sp", BENCHES / "lib" / "vset.inc")
+            + f".param vtarget={{vset{target}}} tstop={stop:g}\n"
+            + includes(BENCHES / "lib" / "harness.inc",
+                       BENCHES / "envelope" / "transistor_loop.inc") + ".end\n")
+
+
+def model_card(params, vdd):
+    values = " ".join(f"{name}={value:.8g}" for name, value in params.items())
+    return f".model sispac_env_fit sispac_env {values} vdd={vdd:g}\n"
+
+
+def model_deck(card, vdd, temp, target, stop):
+    return (f"Envelope model loop, {target} dBm target\n"
+            f".param vdd={vdd:g} tstop={stop:g}\n.temp {temp:g}\n"
+            + includes(BENCHES / "lib" / "pa.sp", BENCHES / "lib" / "vset.inc")
+            + f".param vtarget={{vset{target}}}\n" + card
+            + f".control\npre_osdi {OSDI}\n.endc\n"
+            + includes(BENCHES / "envelope" / "model_loop.inc") + ".end\n")
+
+
+# RUNS
+
+def simulate(folder, runs, jobs):
+    """Run {name: (deck, output)} in folders of their own, jobs at a time."""
+    pending = list(runs.items())
+    active = {}
+    failed = []
+    while pending or active:
+        while pending and len(active) < jobs:
+            name, (deck, output) = pending.pop(0)
+            place = folder / name
+            place.mkdir(parents=True, exist_ok=True)
+            (place / "run.sp").write_text(deck)
+            target = place / output
+            if target.exists():
+                target.unlink()
+            log = open(place / "run.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            active[name] = (process, log, target)
+        time.sleep(0.2)
+        for name in list(active):
+            process, log, target = active[name]
+            if process.poll() is None:
+                continue
+            log.close()
+            del active[name]
+            if process.returncode != 0 or not target.is_file():
+                tail = (folder / name / "run.log").read_text(errors="replace").splitlines()
+                failed.append(f"{name}: ngspice exit {process.returncode}, "
+                              f"{'no' if not target.is_file() else ''} {target.name}\n    "
+                              + "\n    ".join(tail[-LOG_TAIL:]))
+    if failed:
+        raise MeasureError("simulation failed\n  " + "\n  ".join(failed))
+    return {name: folder / name / output for name, (_, output) in runs.items()}
+
+
+# FIT
+
+def fit(files, vdd, temp):
+    detector = read(files["detector"], "time", ["va", "lvl"])
+    found = envfit.plateaus(detector, str(files["detector"]))
+    gains, detector_error = envfit.fit_detector([level for level, _, _ in found],
+                                                [mean for _, mean, _ in found], temp)
+    tau = envfit.detector_pole(detector, found)
+
+    path = read(files["path"], "time", ["txen", "vapc", "gate", "va", "vp"])
+    stage, follower_error = envfit.fit_path(path, vdd)
+
+    params = dict(gains)
+    params["tau_det"] = tau
+    params.update({name: stage[name] for name in
+                   ("rc_int", "vg_pedestal", "vg_top", "apc_0", "apc_1", "apc_2",
+                    "apc_top", "apc_knee", "apc_tail")})
+    figures = [
+        ("fit_gain", gains["gain"]),
+        ("fit_ratio", gains["ratio"]),
+        ("fit_coupling", gains["coupling"]),
+        ("fit_detector_err_mv", detector_error * 1e3),
+        ("fit_tau_det_ns", tau * 1e9),
+        ("fit_rc_int_us", stage["rc_int"] * 1e6),
+        ("fit_vg_pedestal_v", stage["vg_pedestal"]),
+        ("fit_vg_top_v", stage["vg_top"]),
+        ("fit_vapc_max_v", stage["vapc_max"]),
+        ("fit_follower_err_mv", follower_error * 1e3),
+    ]
+    return params, stage, figures
+
+
+def loop_figures(path, target, vdd, stage=None):
+    """The loop bench's figures; with the fitted stage, a note when the loop is limited."""
+    table = read(path, "time", ["env", "vapc", "txen", "gate"])
+    figures = dict(loop.measure(table, target, vdd))
+    if stage is not None:
+        end_gate, end_apc = table["gate"][-1], table["vapc"][-1]
+        if end_gate >= stage["vg_top"] - LIMIT_MARGIN or end_apc >= stage["vapc_max"] - LIMIT_MARGIN:
+            note(MODULE, f"model loop at {target} dBm ends limited (gate {end_gate:.3f} V, "
+                         f"V_APC {end_apc:.3f} V); its settled error is that of a limited loop")
+    return figures
+
+
+def agreement(model_errors, transistor_errors):
+    """Largest model-to-transistor difference of the settled error, and each difference."""
+    if len(model_errors) != len(transistor_errors) or not model_errors:
+        raise MeasureError("model and transistor loops do not pair up")
+    differences = [model - transistors
+                   for model, transistors in zip(model_errors, transistor_errors)]
+    return max(abs(difference) for difference in differences), differences
+
+
+# BENCHES
+
+@dataclass
+class Fitted:
+    folder: Path
+    header: str
+    netlist: str
+    vdd: float
+    temp: float
+    stage: dict
+    figures: list
+    card: str
+    files: dict
+
+
+def fitted_model(jobs, transistor_runs=None):
+    """Block runs at the bench's corner, the fit and the model card, written to the run
+    folder. Transistor runs given as {name: (deck, output)} share the pool and go first."""
+    folder, header, netlist, vdd, temp = environment()
+    if not OSDI.is_file():
+        raise MeasureError(f"{OSDI} is missing; compile the model with 'make model'")
+
+    runs = dict(transistor_runs(header, netlist)) if transistor_runs else {}
+    runs["detector"] = (detector_deck(header, netlist), "detector.txt")
+    runs["path"] = (path_deck(header, netlist), "vapc_path.txt")
+    files = simulate(folder, runs, jobs)
+    params, stage, figures = fit(files, vdd, temp)
+    card = model_card(params, vdd)
+    (folder / "sispac_env_fit.inc").write_text(card)
+    return Fitted(folder, header, netlist, vdd, temp, stage, figures, card, files)
+
+
+def model_loops(model, stops, jobs):
+    """Model loops given as {target: run length}."""
+    return simulate(model.folder, {
+        f"model{target}": (model_deck(model.card, model.vdd, model.temp, target, stop),
+                           "model_loop.txt") for target, stop in stops.items()}, jobs)
+
+
+def envelope_bench(jobs):
+    model = fitted_model(jobs)
+    loops = model_loops(model, {target: MODEL_STOP for target in TARGETS}, jobs)
+    figures = model.figures
+    for target in TARGETS:
+        result = loop_figures(loops[f"model{target}"], target, model.vdd, model.stage)
+        figures += [(f"model_err_{target}dbm_db", result["pout_err_db"]),
+                    (f"model_settle_{target}dbm_us", result["settle_us"]),
+                    (f"model_excursion_{target}dbm_db", result["excursion_db"]),
+                    (f"model_pedestal_{target}dbm_v", result["pedestal_v"])]
+    return figures
+
+
+def model_bench(jobs):
+    def transistor_runs(header, netlist):
+        return {f"transistor{target}": (transistor_deck(header, netlist, target,
+                                                        TRANSISTOR_STOP[target]),
+                                        "transistor_loop.txt") for target in TARGETS}
+
+    fitted = fitted_model(jobs, transistor_runs)
+    vdd, figures = fitted.vdd, fitted.figures
+    loops = model_loops(fitted, TRANSISTOR_STOP, jobs)
+    model = {target: loop_figures(loops[f"model{target}"], target, vdd, fitted.stage)
+             for target in TARGETS}
+    transistors = {target: loop_figures(fitted.files[f"transistor{target}"], target, vdd)
+                   for target in TARGETS}
+    agree, differences = agreement([model[target]["pout_err_db"] for target in TARGETS],
+                                   [transistors[target]["pout_err_db"] for target in TARGETS])
+    figures.insert(0, ("agree_db", agree))
+    for target, difference in zip(TARGETS, differences):
+        figures += [(f"model_err_{target}dbm_db", model[target]["pout_err_db"]),
+                    (f"transistor_err_{target}dbm_db", transistors[target]["pout_err_db"]),
+                    (f"agree_{target}dbm_db", difference),
+                    (f"model_settle_{target}dbm_us", model[target]["settle_us"]),
+                    (f"transistor_settle_{target}dbm_us", transistors[target]["settle_us"])]
+    first, second = model[15], transistors[15]
+    figures += [("settle_diff_us", first["settle_us"] - second["settle_us"]),
+                ("model_pedestal_v", first["pedestal_v"]),
+                ("transistor_pedestal_v", second["pedestal_v"]),
+                ("pedestal_diff_v", first["pedestal_v"] - second["pedestal_v"])]
+    return figures
+
+
+def table_targets():
+    """Targets in dBm that the VSET table holds."""
+    text = (BENCHES / "lib" / "vset.inc").read_text()
+    targets = sorted(int(value) for value in re.findall(r"\bvset(\d+)\s*=", text))
+    if len(targets) < 2:
+        raise MeasureError("the VSET table holds fewer than two targets")
+    return targets
+
+
+def transfer_bench(jobs):
+    model = fitted_model(jobs)
+    targets = table_targets()
+    loops = model_loops(model, {target: MODEL_STOP for target in targets}, jobs)
+    figures = model.figures
+    rows = ["target_dbm,model_dbm"]
+    for target in targets:
+        error = loop_figures(loops[f"model{target}"], target, model.vdd,
+                             model.stage)["pout_err_db"]
+        figures.append((f"model_out_{target}dbm_dbm", target + error))
+        rows.append(f"{target},{target + error:.5f}")
+    (model.folder / "transfer.csv").write_text("\n".join(rows) + "\n")
+    return figures
+
+
+def cpu_seconds(folder, name, deck, output):
+    """CPU time of one ngspice run, alone, from the children's resource usage."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    simulate(folder, {name: (deck, output)}, 1)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def speed_bench(jobs):
+    fitted = fitted_model(jobs)
+
+    # ONE 15 US LOOP AT 23 DBM EACH
+    model = cpu_seconds(fitted.folder, "model23",
+                        model_deck(fitted.card, fitted.vdd, fitted.temp, 23, MODEL_STOP),
+                        "model_loop.txt")
+    transistors = cpu_seconds(fitted.folder, "transistor23",
+                              transistor_deck(fitted.header, fitted.netlist, 23, MODEL_STOP),
+                              "transistor_loop.txt")
+    if model <= 0:
+        raise MeasureError("the model run used no measurable CPU time")
+    return [("model_cpu_s", model), ("transistor_cpu_s", transistors),
+            ("speed_ratio", transistors / model)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=MODULE)
+    parser.add_argument("--transistors", action="store_true",
+                        help="also run the transistor loops and print the agreement")
+    parser.add_argument("--transfer", action="store_true",
+                        help="the model's settled output at every target of the VSET table")
+    parser.add_argument("--speed", action="store_true",
+                        help="time one 15 us loop at 23 dBm by the model and the transistors")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("ENVELOPE_JOBS", "3")),
+                        help="ngspice runs at a time")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        print(f"{MODULE}: error: --jobs must be at least 1", file=sys.stderr)
+        sys.exit(1)
+    bench = (speed_bench if args.speed else transfer_bench if args.transfer
+             else model_bench if args.transistors else envelope_bench)
+    run(MODULE, lambda: bench(args.jobs))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,187 @@
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+from scipy.special import i0e
+
+from measure import waveform
+from measure.loop import txen_edge
+from measure.wrdata import MeasureError
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+LEVEL_TOLERANCE = 1e-3  # dB
+MIN_PLATEAU = 0.3e-6
+MIN_LEVELS = 6
+MEAN_WINDOW = 0.1e-6  # the rectifier's slow tail is still 1 to 2 mV short 0.2 us before
+DETECTOR_RESIDUAL = 5e-3  # V
+POLE_COUNT = 3
+T50_PER_TAU = 2.674  # three equal poles
+
+PEDESTAL_WINDOW = 0.2e-6
+SWITCH_SETTLE = 0.1e-6
+RAMP_START = 0.2
+RAMP_STOP = 0.2
+MIN_RAMP_POINTS = 10
+FOLLOWER_RESIDUAL = 10e-3  # V
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
+
+
+def rfin_amplitude(level_dbm):
+    """Peak volts at a matched RFIN for an available power in dBm (rf_source's level)."""
+    return np.sqrt(0.1 * 10 ** (np.asarray(level_dbm, dtype=float) / 10))
+
+
+def ln_i0(x):
+    x = np.asarray(x, dtype=float)
+    return np.log(i0e(x)) + np.abs(x)
+
+
+def detector(level_dbm, gain, ratio, coupling, temp_c):
+    """V_A = G phi (ln I0(V1 / phi) + ln N), with V1 the emitter swing."""
+    phi = thermal_voltage(temp_c)
+    x = coupling * rfin_amplitude(level_dbm) / phi
+    return gain * phi * (ln_i0(x) + math.log(ratio))
+
+
+# DETECTOR BLOCK RUN
+
+def plateaus(table, path="detector run"):
+    """(level, mean V_A over the plateau's last 0.1 us, time the level was reached)."""
+    t, va, lvl = table["time"], table["va"], table["lvl"]
+    found = []
+    start = 0
+    for index in range(1, len(t) + 1):
+        if index < len(t) and abs(lvl[index] - lvl[start]) <= LEVEL_TOLERANCE:
+            continue
+        stop = index - 1
+        if t[stop] - t[start] >= MIN_PLATEAU:
+            level = float(np.mean(lvl[start:stop + 1]))
+            mean = waveform.window_mean(t, va, t[stop] - MEAN_WINDOW, t[stop])
+            found.append((level, mean, t[start]))
+        start = index
+    if len(found) < MIN_LEVELS:
+        raise MeasureError(f"{path}: {len(found)} RF plateaus of at least "
+                           f"{MIN_PLATEAU * 1e6:g} us, need {MIN_LEVELS}")
+    levels = [level for level, _, _ in found]
+    if len(set(np.round(levels, 3))) != len(levels):
+        raise MeasureError(f"{path}: a level recurs among the plateaus")
+    return found
+
+
+def fit_detector(levels, va, temp_c):
+    """Gain, N and coupling of the detector equation, by least squares on V_A."""
+    levels = np.asarray(levels, dtype=float)
+    va = np.asarray(va, dtype=float)
+    if len(levels) != len(va) or len(levels) < MIN_LEVELS:
+        raise MeasureError(f"detector fit needs {MIN_LEVELS} levels or more, got {len(levels)}")
+    order = np.argsort(levels)
+    levels, va = levels[order], va[order]
+    if np.any(np.diff(va) <= 0):
+        raise MeasureError("detector output does not rise with level")
+
+    def residual(p):
+        return detector(levels, p[0], p[1], p[2], temp_c) - va
+
+    result = least_squares(residual, [4.0, 1.5, 0.8],
+                           bounds=([0.5, 1.01, 0.05], [20.0, 10.0, 2.0]), x_scale=[1, 0.1, 0.1])
+    if not result.success:
+        raise MeasureError(f"detector fit failed: {result.message}")
+    worst = float(np.max(np.abs(result.fun)))
+    if worst > DETECTOR_RESIDUAL:
+        raise MeasureError(f"detector fit misses a plateau by {worst * 1e3:.2f} mV "
+                           f"(at most {DETECTOR_RESIDUAL * 1e3:g} mV)")
+    gain, ratio, coupling = (float(value) for value in result.x)
+    return {"gain": gain, "ratio": ratio, "coupling": coupling}, worst
+
+
+def detector_pole(table, found):
+    """Time constant of three equal poles, from the median 50% time of the level steps."""
+    t, va, lvl = table["time"], table["va"], table["lvl"]
+    times = []
+    for (before, low, _), (after, high, reached) in zip(found, found[1:]):
+        if after <= before or high <= low:
+            continue
+        # The level ramps between plateaus; its midpoint is the step's time.
+        middle = (before + after) / 2
+        crossing = waveform.crossings(t, lvl, middle, +1)
+        crossing = crossing[(crossing <= reached + 1e-12) & (crossing > reached - 0.1e-6)]
+        if len(crossing) == 0:
+            continue
+        rise = waveform.crossings(t, va, (low + high) / 2, +1)
+        rise = rise[rise > crossing[-1]]
+        if len(rise) == 0:
+            continue
+        times.append(rise[0] - crossing[-1])
+    if len(times) < 3:
+        raise MeasureError(f"only {len(times)} rising level steps give a 50% time, need 3")
+    return float(np.median(times)) / T50_PER_TAU
+
+
+# V_APC PATH BLOCK RUN
+
+def follower(gate, pedestal, apc_0, apc_1, apc_2, apc_top, apc_knee, apc_tail):
+    """Quadratic in the gate's rise above the pedestal, bent at apc_top to a slope of
+    apc_tail times its own."""
+    u = np.asarray(gate, dtype=float) - pedestal
+    free = apc_0 + u * (apc_1 + u * apc_2)
+    over = (free - apc_top) / apc_knee
+    return free - (1 - apc_tail) * apc_knee * np.logaddexp(0.0, over)
+
+
+def fit_path(table, vdd):
+    """Pedestal, integrator time constant, op-amp top and follower transfer."""
+    t = table["time"]
+    gate, vapc, va, vp = table["gate"], table["vapc"], table["va"], table["vp"]
+    edge = txen_edge(t, table["txen"], vdd)
+    if edge < PEDESTAL_WINDOW + 0.05e-6:
+        raise MeasureError(f"TXEN rises at {edge * 1e6:.3g} us, too early for the pedestal")
+    pedestal = waveform.window_mean(t, gate, edge - PEDESTAL_WINDOW - 0.01e-6, edge - 0.01e-6)
+
+    after = t > edge + SWITCH_SETTLE
+    if np.count_nonzero(after) < MIN_RAMP_POINTS:
+        raise MeasureError("too few samples after the TXEN edge")
+    top = float(np.max(gate[after]))
+    if top - pedestal < RAMP_START + RAMP_STOP + 0.1:
+        raise MeasureError(f"the gate rises only from {pedestal:.3f} to {top:.3f} V, "
+                           f"no ramp to fit")
+
+    # INTEGRATOR RAMP
+    ramp = after & (gate > pedestal + RAMP_START) & (gate < top - RAMP_STOP)
+    if np.count_nonzero(ramp) < MIN_RAMP_POINTS:
+        raise MeasureError(f"{np.count_nonzero(ramp)} samples on the integrator ramp, "
+                           f"need {MIN_RAMP_POINTS}")
+    slope = np.polyfit(t[ramp], gate[ramp], 1)[0]
+    drive = float(np.mean(vp[ramp] - va[ramp]))
+    if slope <= 0 or drive <= 0:
+        raise MeasureError(f"integrator ramp of {slope * 1e-6:.3g} V/us for a drive of "
+                           f"{drive * 1e3:.3g} mV, both must be positive")
+    rc_int = drive / slope
+
+    # FOLLOWER TRANSFER
+    x, y = gate[after], vapc[after]
+
+    def residual(p):
+        return follower(x, pedestal, *p) - y
+
+    start = [float(np.interp(pedestal, x, y)), 0.8, 0.0, float(np.max(y)), 0.05, 0.0]
+    result = least_squares(residual, start, bounds=([0.0, 0.1, -2.0, 0.2, 1e-3, 0.0],
+                                                    [vdd, 2.0, 2.0, vdd + 1.0, 0.5, 1.0]))
+    if not result.success:
+        raise MeasureError(f"follower fit failed: {result.message}")
+    worst = float(np.max(np.abs(result.fun)))
+    if worst > FOLLOWER_RESIDUAL:
+        raise MeasureError(f"follower fit misses by {worst * 1e3:.2f} mV "
+                           f"(at most {FOLLOWER_RESIDUAL * 1e3:g} mV)")
+    apc_0, apc_1, apc_2, apc_top, apc_knee, apc_tail = (float(value) for value in result.x)
+    return {
+        "rc_int": rc_int, "vg_pedestal": pedestal, "vg_top": top,
+        "apc_0": apc_0, "apc_1": apc_1, "apc_2": apc_2,
+        "apc_top": apc_top, "apc_knee": apc_knee, "apc_tail": apc_tail,
+        "vapc_max": float(np.max(y)),
+    }, worst

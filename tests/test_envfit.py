@@ -1,0 +1,175 @@
+import numpy as np
+import pytest
+
+from measure import envfit
+from measure.envelope import agreement
+from measure.wrdata import MeasureError, read
+from tests.synth import case, run_module, write_wrdata
+
+GAIN, RATIO, COUPLING = 4.2, 1.6, 0.85
+LEVELS = [-28, -26, -24, -22, -20, -18, -16, -15, -14, -12, -10, -8, -7, -6, -4, -2, -1, 0]
+
+
+# DETECTOR
+
+def detector_run(tau=40e-9, temp=27.0, levels=LEVELS):
+    """Level plateaus of 0.4 us with 10 ns ramps, V_A through three equal poles."""
+    step = 1e-9
+    t = np.arange(0, 0.6e-6 + 0.4e-6 * len(levels), step)
+    lvl = np.full_like(t, levels[0])
+    for index, level in enumerate(levels[1:], start=1):
+        start = 0.6e-6 + 0.4e-6 * (index - 1) + 0.4e-6
+        lvl = np.where(t >= start, np.interp(t, [start, start + 10e-9],
+                                             [levels[index - 1], level]), lvl)
+    target = envfit.detector(lvl, GAIN, RATIO, COUPLING, temp)
+    state = np.full(3, target[0])
+    va = np.empty_like(t)
+    for index, value in enumerate(target):
+        state[0] += (value - state[0]) * step / tau
+        state[1] += (state[0] - state[1]) * step / tau
+        state[2] += (state[1] - state[2]) * step / tau
+        va[index] = state[2]
+    return {"time": t, "va": va, "lvl": lvl}
+
+
+def test_detector_fit_recovers_gain_ratio_and_coupling():
+    levels = np.array(LEVELS, dtype=float)
+    va = envfit.detector(levels, GAIN, RATIO, COUPLING, 85.0)
+    fitted, worst = envfit.fit_detector(levels, va, 85.0)
+    assert fitted["gain"] == pytest.approx(GAIN, rel=0.01)
+    assert fitted["ratio"] == pytest.approx(RATIO, rel=0.01)
+    assert fitted["coupling"] == pytest.approx(COUPLING, rel=0.01)
+    assert worst < 1e-4
+
+
+def test_detector_fit_takes_levels_in_any_order():
+    levels = np.array(LEVELS, dtype=float)
+    va = envfit.detector(levels, GAIN, RATIO, COUPLING, -40.0)
+    order = np.random.default_rng(7).permutation(len(levels))
+    fitted, _ = envfit.fit_detector(levels[order][::-1], va[order][::-1], -40.0)
+    assert fitted["gain"] == pytest.approx(GAIN, rel=0.01)
+    assert fitted["ratio"] == pytest.approx(RATIO, rel=0.01)
+
+
+def test_detector_fit_uses_the_run_temperature():
+    levels = np.array(LEVELS, dtype=float)
+    va = envfit.detector(levels, GAIN, RATIO, COUPLING, 85.0)
+    fitted, _ = envfit.fit_detector(levels, va, 85.0)
+    assert fitted["gain"] == pytest.approx(GAIN, rel=0.01)
+    fitted, _ = envfit.fit_detector(levels, va, -40.0)
+    assert fitted["gain"] != pytest.approx(GAIN, rel=0.1)
+
+
+def test_detector_fit_refuses_a_falling_curve():
+    levels = np.array(LEVELS, dtype=float)
+    va = envfit.detector(levels, GAIN, RATIO, COUPLING, 27.0)
+    with pytest.raises(MeasureError):
+        envfit.fit_detector(levels, va[::-1], 27.0)
+    with pytest.raises(MeasureError):
+        envfit.fit_detector(levels[:3], va[:3], 27.0)
+
+
+def test_ln_i0_small_and_large():
+    assert envfit.ln_i0(0.0) == pytest.approx(0.0)
+    assert envfit.ln_i0(0.01) == pytest.approx(0.01**2 / 4, rel=1e-3)
+    x = 40.0
+    assert envfit.ln_i0(x) == pytest.approx(x - 0.5 * np.log(2 * np.pi * x), abs=0.01)
+
+
+def test_plateaus_and_pole_from_a_run():
+    table = detector_run(tau=20e-9)
+    found = envfit.plateaus(table)
+    assert [round(level) for level, _, _ in found] == LEVELS
+    means = [mean for _, mean, _ in found]
+    expected = envfit.detector(np.array(LEVELS, dtype=float), GAIN, RATIO, COUPLING, 27.0)
+    assert np.max(np.abs(np.array(means) - expected)) < 1e-4
+    assert envfit.detector_pole(table, found) == pytest.approx(20e-9, rel=0.15)
+    assert envfit.detector_pole(detector_run(tau=40e-9), found) == pytest.approx(40e-9, rel=0.1)
+
+
+def test_plateaus_need_enough_levels():
+    table = detector_run(levels=LEVELS[:4])
+    with pytest.raises(MeasureError):
+        envfit.plateaus(table)
+
+
+# V_APC PATH
+
+def path_run(rc=0.7e-6, pedestal=1.6, top=3.2, slope=0.82, limit=None, vdd=3.3):
+    t = np.arange(0, 5e-6, 2e-9)
+    edge = 1e-6
+    txen = np.where(t < edge, 0.0, vdd)
+    va = np.full_like(t, 0.05)
+    vp = np.full_like(t, 0.40)
+    gate = np.minimum(pedestal + np.maximum(t - edge, 0) * (0.40 - 0.05) / rc, top)
+    vapc = 0.76 + slope * (gate - pedestal)
+    if limit is not None:
+        vapc = np.minimum(vapc, limit)
+    vapc = np.where(t < edge, 0.0, vapc)
+    return {"time": t, "txen": txen, "vapc": vapc, "gate": gate, "va": va, "vp": vp}
+
+
+def test_path_fit_known_answer():
+    fitted, worst = envfit.fit_path(path_run(), 3.3)
+    assert fitted["rc_int"] == pytest.approx(0.7e-6, rel=0.01)
+    assert fitted["vg_pedestal"] == pytest.approx(1.6, abs=1e-3)
+    assert fitted["vg_top"] == pytest.approx(3.2, abs=1e-3)
+    assert fitted["apc_0"] == pytest.approx(0.76, abs=3e-3)
+    assert fitted["apc_1"] == pytest.approx(0.82, rel=0.02)
+    assert worst < 5e-3
+    assert envfit.fit_path(path_run(rc=1.4e-6), 3.3)[0]["rc_int"] == pytest.approx(1.4e-6, rel=0.01)
+
+
+def test_path_fit_follows_a_limited_follower():
+    fitted, _ = envfit.fit_path(path_run(limit=1.1), 3.0)
+    assert fitted["vapc_max"] == pytest.approx(1.1, abs=1e-6)
+    gate = np.array([1.6, 2.0, 3.0])
+    transfer = envfit.follower(gate, fitted["vg_pedestal"], fitted["apc_0"], fitted["apc_1"],
+                               fitted["apc_2"], fitted["apc_top"], fitted["apc_knee"],
+                               fitted["apc_tail"])
+    assert transfer[-1] == pytest.approx(1.1, abs=0.02)
+    assert transfer[0] == pytest.approx(0.76, abs=0.02)
+
+
+def test_path_fit_needs_a_ramp_and_a_rising_txen():
+    table = path_run()
+    flat = dict(table, gate=np.full_like(table["gate"], 1.6))
+    with pytest.raises(MeasureError):
+        envfit.fit_path(flat, 3.3)
+    low = dict(table, txen=np.zeros_like(table["txen"]))
+    with pytest.raises(MeasureError):
+        envfit.fit_path(low, 3.3)
+    backwards = dict(table, vp=np.full_like(table["vp"], 0.0))
+    with pytest.raises(MeasureError):
+        envfit.fit_path(backwards, 3.3)
+
+
+# FILES AND WORST CASE
+
+def test_agreement_takes_the_larger_difference_in_either_order():
+    assert agreement([0.1, -0.3], [0.0, 0.0])[0] == pytest.approx(0.3)
+    assert agreement([-0.3, 0.1], [0.0, 0.0])[0] == pytest.approx(0.3)
+    assert agreement([0.2, 0.2], [0.1, 0.5])[0] == pytest.approx(0.3)
+    assert agreement([0.2], [0.5])[1] == [pytest.approx(-0.3)]
+    with pytest.raises(MeasureError):
+        agreement([0.1, 0.2], [0.1])
+
+
+def test_detector_run_file_round_trip(tmp_path):
+    table = detector_run()
+    path = write_wrdata(tmp_path / "detector.txt", table)
+    found = envfit.plateaus(read(path, "time", ["va", "lvl"]))
+    assert len(found) == len(LEVELS)
+
+
+def test_garbled_or_missing_run_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read(str(tmp_path / "absent.txt"), "time", ["va", "lvl"])
+    with pytest.raises(MeasureError):
+        read(case("envelope_garbled.txt"), "time", ["va", "lvl"])
+
+
+def test_command_fails_outside_signoff():
+    result = run_module("envelope")
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr

@@ -183,3 +183,41 @@ for the new core (commit 03e6d2a), and VSET at 15 dBm fell from 0.138 to 0.126 V
   top cell still carried the estimated loads of er, ef, vbr and vbf, which the extraction now
   holds. Those four loads were taken out of the top cell and of the core_step bench, and the
   VSET table was taken again from the typical sweep of the extracted core (commit 5999880).
+
+## Envelope model
+
+The model (model/sispac_env.va) is the loop written as its equations, with parameters fitted
+at each corner from two block runs of the transistors (measure/envfit.py):
+
+- Detector: V_A = G phi (ln I0(V1/phi) + ln N) with V1 = c times the RFIN amplitude and phi =
+  kT/q of the run (M. Koort, "Transmitter Power Control in Wireless Communication Systems",
+  section IV.1.2 "Rectifier formulas"). G, N and c are fitted to 18 RF plateaus from -28 to
+  0 dBm on the extracted core, followed by three equal poles.
+- Integrator: C dV_G/dt = s (V_P - V_A)/R_int + (1 - s)(V_PG - V_G)/R_hold, with s a tanh of
+  TXEN, R_hold C = 1 us and V_G clamped at the top that the op-amp reached. V_P follows VSET
+  through R_set C_set = R_int C_int.
+- Follower: V_APC = s f(V_G), a quadratic in V_G - V_PG bent at a fitted limit, fitted to the
+  V_APC path run, in which the integrator ramps from the pedestal to the top of its range.
+
+R_int C_int comes from the slope of that ramp, and V_PG from the op-amp output before TXEN.
+The failures met while building it:
+
+- The first model run stopped at the operating point with NaN on every node. Newton steps took
+  the PA envelope negative, and the level node took its log. The level is now computed from
+  max(env, 1 nV), and the model clamps the level it reads to -120 to 40 dBm.
+- Two equal detector poles did not fit the steps of the block run (10%, 50% and 90% at 40, 99
+  and 181 ns, a t90/t10 ratio of 4.5 against 7.3 for two poles). Three equal poles give 4.8,
+  and the time constant is taken from the median 50% time of the rising steps (38 ns at tt).
+- Plateau means over the last 0.2 us read up to 2 mV below the means over the last 0.1 us at
+  the upper levels, because the rectifier's slow tail is still settling. The fit now takes the
+  last 0.1 us, 180 carrier cycles.
+- A quadratic with a hard limit missed the follower of the V_APC range fault by 13 mV at the
+  slow corner, where the NMOS-only gate switch bends V_APC over about 0.1 V and lets it creep on
+  above. A bend of fitted width and a fitted slope above it bring the miss to 5 mV there and
+  1 mV on the real circuit.
+
+The pole, plateau and follower figures come from runs of the block decks under ngspice alone,
+on the tree of commit 671eb2c with the model files added. In the CI sign-off run of commit
+51039ac the model and the transistors (extracted core) differed by at most 0.042 dB (tt), 0.032
+dB (slow) and 0.036 dB (fast) in settled output, by 0.080, 0.076 and 0.088 us in settling at
+15 dBm, and by +0.6, -0.4 and +3.2 mV in pedestal.
