@@ -49,6 +49,17 @@ def detector(level_dbm, gain, ratio, coupling, temp_c):
     return gain * phi * (ln_i0(x) + math.log(ratio))
 
 
+def solve(what, miss, limit, residual, start, **options):
+    """Least-squares fit that fails when it does not converge or misses a run by more than limit."""
+    result = least_squares(residual, start, **options)
+    if not result.success:
+        raise MeasureError(f"{what} failed: {result.message}")
+    worst = float(np.max(np.abs(result.fun)))
+    if worst > limit:
+        raise MeasureError(f"{what} {miss} {worst * 1e3:.2f} mV (at most {limit * 1e3:g} mV)")
+    return [float(value) for value in result.x], worst
+
+
 # DETECTOR BLOCK RUN
 
 def plateaus(table, path="detector run"):
@@ -88,15 +99,10 @@ def fit_detector(levels, va, temp_c):
     def residual(p):
         return detector(levels, p[0], p[1], p[2], temp_c) - va
 
-    result = least_squares(residual, [4.0, 1.5, 0.8],
-                           bounds=([0.5, 1.01, 0.05], [20.0, 10.0, 2.0]), x_scale=[1, 0.1, 0.1])
-    if not result.success:
-        raise MeasureError(f"detector fit failed: {result.message}")
-    worst = float(np.max(np.abs(result.fun)))
-    if worst > DETECTOR_RESIDUAL:
-        raise MeasureError(f"detector fit misses a plateau by {worst * 1e3:.2f} mV "
-                           f"(at most {DETECTOR_RESIDUAL * 1e3:g} mV)")
-    gain, ratio, coupling = (float(value) for value in result.x)
+    (gain, ratio, coupling), worst = solve("detector fit", "misses a plateau by", DETECTOR_RESIDUAL,
+                                           residual, [4.0, 1.5, 0.8],
+                                           bounds=([0.5, 1.01, 0.05], [20.0, 10.0, 2.0]),
+                                           x_scale=[1, 0.1, 0.1])
     return {"gain": gain, "ratio": ratio, "coupling": coupling}, worst
 
 
@@ -170,15 +176,9 @@ def fit_path(table, vdd):
         return follower(x, pedestal, *p) - y
 
     start = [float(np.interp(pedestal, x, y)), 0.8, 0.0, float(np.max(y)), 0.05, 0.0]
-    result = least_squares(residual, start, bounds=([0.0, 0.1, -2.0, 0.2, 1e-3, 0.0],
-                                                    [vdd, 2.0, 2.0, vdd + 1.0, 0.5, 1.0]))
-    if not result.success:
-        raise MeasureError(f"follower fit failed: {result.message}")
-    worst = float(np.max(np.abs(result.fun)))
-    if worst > FOLLOWER_RESIDUAL:
-        raise MeasureError(f"follower fit misses by {worst * 1e3:.2f} mV "
-                           f"(at most {FOLLOWER_RESIDUAL * 1e3:g} mV)")
-    apc_0, apc_1, apc_2, apc_top, apc_knee, apc_tail = (float(value) for value in result.x)
+    (apc_0, apc_1, apc_2, apc_top, apc_knee, apc_tail), worst = solve(
+        "follower fit", "misses by", FOLLOWER_RESIDUAL, residual, start,
+        bounds=([0.0, 0.1, -2.0, 0.2, 1e-3, 0.0], [vdd, 2.0, 2.0, vdd + 1.0, 0.5, 1.0]))
     return {
         "rc_int": rc_int, "vg_pedestal": pedestal, "vg_top": top,
         "apc_0": apc_0, "apc_1": apc_1, "apc_2": apc_2,
