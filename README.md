@@ -100,11 +100,11 @@ The project's own rows, from the same run:
 | model's settled error at 23 dBm (model) | +-1.0 dB | -0.010 dB | +0.132 dB | slow | 0.87 dB |
 | model's settled error at 29 dBm (model) | +-1.0 dB | -0.012 dB | +0.234 dB | slow | 0.77 dB |
 
-A 15 us loop at 23 dBm at typical took 0.027 s of CPU on the model against 328 s on the
-transistors, a ratio of about 12,000 (`make model-speed` on commit 3473e92). The model's burst
+A 15 us loop at 23 dBm at typical took 0.026 s of CPU on the model against 277 s on the
+transistors, a ratio of about 10,600 (`make model-speed` on commit b5bea3d). The model's burst
 sequence, nine 577 us slots from 15 to 29 dBm and back, settled every slot within 4.40 us with
 the pedestal restored before each TXEN edge at all three corners (doc/bursts.md, `make
-bursts` on commit 3630c40).
+bursts` on commit b5bea3d).
 
 The detector core's own configuration passed with zero DRC errors and an LVS match (22
 devices, 9 ports, the HBT and resistor dummies dropped as shorted) on 61,423 um2. Its row, the
