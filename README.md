@@ -50,8 +50,8 @@ corner and sample. The datasheet is doc/datasheet.md.
 
 ## Results
 
-The figures below are from the CI run of commit 51039ac on a clean clone with an empty HOME
-(`bash .ci/run`, 1048 s of wall time and 118 CPU minutes on 8 cores). Both configurations
+The figures below are from the CI run of commit b76e606 on a clean clone with an empty HOME
+(`bash .ci/run`, 1021 s of wall time and 117 CPU minutes on 8 cores). Both configurations
 ended in SIGNOFF PASS. Every transistor row simulates the detector core from its extracted
 layout, with the bias, op-amps, loop filter and follower as schematics. The model rows come
 from the envelope model fitted at each corner to block runs of the same netlists. The

@@ -54,7 +54,7 @@ Only the 1.8 GHz carrier has been simulated.
 
 ## Electrical characteristics
 
-The figures are from the CI sign-off run of commit 51039ac (`bash .ci/run` on a clean clone
+The figures are from the CI sign-off run of commit b76e606 (`bash .ci/run` on a clean clone
 with an empty HOME). Every transistor row simulates the detector core from its extracted
 layout, with the bias cell, op-amps, loop filter and follower as schematics. The model rows
 come from the envelope model, whose parameters are fitted at each corner to block runs of the
@@ -124,7 +124,7 @@ levels the drift stays within 0.12 dB.
 ![Loop transients](loop_transients.png)
 
 PA output against time from the TXEN edge at 15, 23 and 29 dBm at the typical, slow and fast
-corners, from the loop benches of the CI sign-off run of commit 51039ac (extracted core). Each
+corners, from the loop benches of the CI sign-off run of commit b76e606 (extracted core). Each
 loop starts from the 0.80 V pedestal, and 15 dBm, the target of lowest loop gain, is the
 slowest.
 

@@ -218,6 +218,6 @@ The failures met while building it:
 
 The pole, plateau and follower figures come from runs of the block decks under ngspice alone,
 on the tree of commit 671eb2c with the model files added. In the CI sign-off run of commit
-51039ac the model and the transistors (extracted core) differed by at most 0.042 dB (tt), 0.032
+b76e606 the model and the transistors (extracted core) differed by at most 0.042 dB (tt), 0.032
 dB (slow) and 0.036 dB (fast) in settled output, by 0.080, 0.076 and 0.088 us in settling at
 15 dBm, and by +0.6, -0.4 and +3.2 mV in pedestal.
