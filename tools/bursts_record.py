@@ -180,7 +180,7 @@ def record(corners, results, fits, run_times, head, changed):
     text += [
         "The loop integrator is pulled back to its pedestal gate voltage while TXEN is low, so "
         "each GSM slot should start from the same state whatever the target of the slot before it. "
-        "We checked this on the envelope model over a sequence of nine bursts. Eight 4.615 ms "
+        "The burst run checks this on the envelope model over nine bursts. Eight 4.615 ms "
         "frames carry one 577 us slot each, with the target stepping from 15 to 29 dBm in 2 dB "
         "steps, and a ninth slot returns to 15 dBm. TXEN has 10 ns edges and VSET steps to the "
         "next entry of the VSET table 2 ms before the next slot, each through 1 kohm as in the "

@@ -2,7 +2,7 @@
 
 The three CI corners pair slow MOS with slow passives and HBTs at low supply and cold, and fast
 with fast at high supply and hot. The specification's ranges also allow the crossings below,
-which we ran once outside CI with `make crossings` (sweeps/crossings.toml). Each block's
+which were run once outside CI with `make crossings` (sweeps/crossings.toml). Each block's
 shortest bench ran once at each crossing, with the detector core extracted from its layout
 and the other blocks as schematic.
 

@@ -207,7 +207,7 @@ the thesis judges the molybdenum resistor the most appropriate scheme for its be
 and finds that the base-collector scheme, best at DC, compensates worse once RF is applied
 (section IV.7 "Conclusion of measurement results").
 
-We use a matched npn13G2 at N = 1.6 times the rectifier's current instead. SG13G2 has no
+The reference is a matched npn13G2 at N = 1.6 times the rectifier's current instead. SG13G2 has no
 molybdenum resistor. The reference is the same device as the rectifier, biased from the same
 cell, so the difference of the two emitter voltages cancels V_BE and its process spread, and
 the PTAT term phi ln N tracks the rectifier's own junction rather than a resistor's fitted

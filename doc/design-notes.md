@@ -9,7 +9,7 @@ commit 1e36e4d, and those runs are not kept.
 
 The first loop23 run at typical had not finished after 15 minutes (1.5 us took 167 s, 3.1 ms a
 time point). The cause was about 100 PSP instances, most of them repeated unit current sources,
-evaluated at every 28 ps step with reltol 1e-4. We merged unit copies into one device of the
+evaluated at every 28 ps step with reltol 1e-4. The fix merged unit copies into one device of the
 same finger width (op-amp current sources, follower, sinks), made the loop-filter switches
 NMOS alone, and run every RF bench at reltol 1e-3 with a 50 ps step limit. A detector sweep
 from -16 to 0 dBm at typical with these settings lies within 4 mV of a sweep at 25 ps and
@@ -50,7 +50,7 @@ against 15 deg at 300 kHz, so the loop keeps at least about 68 deg. The step ben
 first-order response, 63% of the step in 0.25 to 0.38 us and no overshoot above 0.01%.
 
 A 2.65 pF trial (0.53 us) settled in 2.29 us at typical, but the integrator ramps faster in
-the first 0.5 us, so the pedestal rose by 24 mV against 12 mV for 3.5 pF. We kept 3.5 pF,
+the first 0.5 us, so the pedestal rose by 24 mV against 12 mV for 3.5 pF. 3.5 pF stayed,
 which meets the 3.5 us aim at typical and leaves more of the pedestal row at the slow
 corner, where the pedestal lies closest to its 0.90 V limit.
 

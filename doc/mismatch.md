@@ -1,6 +1,6 @@
 # Mismatch
 
-We ran `make mismatch` once on commit f72cb8e, with the detector core extracted from its
+`make mismatch` was run once on commit f72cb8e, with the detector core extracted from its
 layout and every other block as schematic: drift at the typical corner with 50 fixed-seed
 samples, and loop15 at the typical corner with 10. The worst, mean and sigma rows are those
 of sweeps/mismatch.toml, computed by signoff over the samples. The drift run uses the bias
@@ -57,7 +57,7 @@ Of the first line, the V_BE difference of the pair alone is 3.5 mV and the two V
 differ by 1.1 mV.
 
 The HBT pair dominates. Since the kit's spread does not shrink with emitter area, only
-separate unit devices in parallel average it. We tried two changes on the same DC bench
+separate unit devices in parallel average it. Two changes were tried on the same DC bench
 (schematic, 20 samples, not kept): four unit npn13G2s on each side took the pair's V_BE
 difference from 3.5 to 2.0 mV, and the op-amp's input pair and mirror at four times their
 area (80/2 um) took both op-amp offsets to 1.1 mV. Together they brought V_A from 15 to
