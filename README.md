@@ -104,7 +104,7 @@ A 15 us loop at 23 dBm at typical took 0.026 s of CPU on the model against 277 s
 transistors, a ratio of about 10,600 (`make model-speed` on commit b5bea3d). The model's burst
 sequence, nine 577 us slots from 15 to 29 dBm and back, settled every slot within 4.40 us with
 the pedestal restored before each TXEN edge at all three corners (doc/bursts.md, `make
-bursts` on commit b5bea3d).
+bursts` on commit b9e572c).
 
 The detector core's own configuration passed with zero DRC errors and an LVS match (22
 devices, 9 ports, the HBT and resistor dummies dropped as shorted) on 61,423 um2. Its row, the

@@ -141,7 +141,7 @@ runs.
 Nine GSM slots through the envelope model at tt, one 577 us slot in each 4.615 ms frame, with
 the target stepping from 15 to 29 dBm and back to 15 dBm. The off-time is cut out. Every slot
 starts from the same pedestal and settles without excursion. The run (`make bursts` on commit
-b5bea3d) and its figures at the three corners are in the burst record (doc/bursts.md).
+b9e572c) and its figures at the three corners are in the burst record (doc/bursts.md).
 
 ![Detector core layout](detector_core_layout.png)
 
