@@ -124,9 +124,8 @@ def measure(table, targets, vdd, stage=None):
         if result["unsettled"]:
             note(MODULE, f"burst {index + 1} at {target} dBm ends its slot outside "
                          f"+-{loop.BAND_DB:g} dB, its settling time is a lower bound")
-        if stage is not None and (
-                result["end_gate_v"] >= stage["vg_top"] - envelope.LIMIT_MARGIN
-                or result["end_vapc_v"] >= stage["vapc_max"] - envelope.LIMIT_MARGIN):
+        if stage is not None and envelope.limited(stage, result["end_gate_v"],
+                                                  result["end_vapc_v"]):
             note(MODULE, f"burst {index + 1} at {target} dBm ends limited (gate "
                          f"{result['end_gate_v']:.3f} V, V_APC {result['end_vapc_v']:.3f} V)")
         results.append(result)

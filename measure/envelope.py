@@ -151,13 +151,18 @@ def fit(files, vdd, temp):
     return params, stage, figures
 
 
+def limited(stage, gate, apc):
+    """Whether a loop that ends at this gate and V_APC sits at the fitted top of its range."""
+    return gate >= stage["vg_top"] - LIMIT_MARGIN or apc >= stage["vapc_max"] - LIMIT_MARGIN
+
+
 def loop_figures(path, target, vdd, stage=None):
     """The loop bench's figures; with the fitted stage, a note when the loop is limited."""
     table = read(path, "time", ["env", "vapc", "txen", "gate"])
     figures = dict(loop.measure(table, target, vdd))
     if stage is not None:
         end_gate, end_apc = table["gate"][-1], table["vapc"][-1]
-        if end_gate >= stage["vg_top"] - LIMIT_MARGIN or end_apc >= stage["vapc_max"] - LIMIT_MARGIN:
+        if limited(stage, end_gate, end_apc):
             note(MODULE, f"model loop at {target} dBm ends limited (gate {end_gate:.3f} V, "
                          f"V_APC {end_apc:.3f} V); its settled error is that of a limited loop")
     return figures
