@@ -1,21 +1,55 @@
-.subckt detector_core rfin vbr vbf er ef inp inn va vss
+.subckt detector_core rfin vb er ef inp inn va vss
 
-* RECTIFIER AND REFERENCE
+* RECTIFIER AND REFERENCE ARRAYS
+* Twelve separate npn13G2 units a side, 2.5 and 4 uA each. The kit draws one area
+* factor per instance whatever its Nx, so only separate units average the V_BE
+* spread (3.7 mV for a pair of single devices, 1.1 mV here). Never m=.
+XQ_rect1 vb vb er vss npn13G2 Nx=1
+XQ_rect2 vb vb er vss npn13G2 Nx=1
+XQ_rect3 vb vb er vss npn13G2 Nx=1
+XQ_rect4 vb vb er vss npn13G2 Nx=1
+XQ_rect5 vb vb er vss npn13G2 Nx=1
+XQ_rect6 vb vb er vss npn13G2 Nx=1
+XQ_rect7 vb vb er vss npn13G2 Nx=1
+XQ_rect8 vb vb er vss npn13G2 Nx=1
+XQ_rect9 vb vb er vss npn13G2 Nx=1
+XQ_rect10 vb vb er vss npn13G2 Nx=1
+XQ_rect11 vb vb er vss npn13G2 Nx=1
+XQ_rect12 vb vb er vss npn13G2 Nx=1
+XQ_ref1 vb vb ef vss npn13G2 Nx=1
+XQ_ref2 vb vb ef vss npn13G2 Nx=1
+XQ_ref3 vb vb ef vss npn13G2 Nx=1
+XQ_ref4 vb vb ef vss npn13G2 Nx=1
+XQ_ref5 vb vb ef vss npn13G2 Nx=1
+XQ_ref6 vb vb ef vss npn13G2 Nx=1
+XQ_ref7 vb vb ef vss npn13G2 Nx=1
+XQ_ref8 vb vb ef vss npn13G2 Nx=1
+XQ_ref9 vb vb ef vss npn13G2 Nx=1
+XQ_ref10 vb vb ef vss npn13G2 Nx=1
+XQ_ref11 vb vb ef vss npn13G2 Nx=1
+XQ_ref12 vb vb ef vss npn13G2 Nx=1
+
+* RF INPUT
 XC_in rfin er cap_cmim w=50u l=50u ; 3.8 pF, 24 ohm at 1.8 GHz
-XQ_rect vbr vbr er vss npn13G2 Nx=1
-XQ_ref vbf vbf ef vss npn13G2 Nx=1
 
 * VB DECOUPLING
-XC_br1 vbr vss cap_cmim w=60u l=60u ; 2 x 5.4 pF, rectifier RF return
-XC_br2 vbr vss cap_cmim w=60u l=60u
-XC_bf vbf vss cap_cmim w=60u l=60u
+* One VB node for both arrays, so no follower mismatch reaches V_DET - V_REF.
+* The RF left on VB is common to base and collector of Q_ref and is not rectified.
+XC_b1 vb vss cap_cmim w=60u l=60u ; 3 x 5.4 pF
+XC_b2 vb vss cap_cmim w=60u l=60u
+XC_b3 vb vss cap_cmim w=60u l=60u
 
 * HOLD FILTERS
 * R_f is rhigh, whose -2300 ppm/K against the adder's +170 ppm/K gives G a tempco of
 * about +500 ppm/K. That cancels the rectified term's fall with temperature at 0 dBm,
 * which the PTAT phi ln N alone cannot do without overshooting at -15 dBm.
-XR_fd er vdet vss rhigh w=2u l=14.3u b=0 ; 10 kohm
-XR_fr ef vref vss rhigh w=2u l=14.3u b=0
+* Two 20 kohm units in parallel a side, four times the area of one 10 kohm unit,
+* because R_f is part of the adder's input resistance and its mismatch reads as
+* common-mode gain at the 0.5 V emitters.
+XR_fd1 er vdet vss rhigh w=2u l=28.6u b=0 ; 2 x 20 kohm
+XR_fd2 er vdet vss rhigh w=2u l=28.6u b=0
+XR_fr1 ef vref vss rhigh w=2u l=28.6u b=0
+XR_fr2 ef vref vss rhigh w=2u l=28.6u b=0
 XC_hd vdet vss cap_cmim w=58u l=58u ; 5 pF
 XC_hr vref vss cap_cmim w=58u l=58u
 
