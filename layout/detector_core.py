@@ -80,7 +80,7 @@ npn = layout.create_cell("npn13G2")
 npn.copy_tree(kit_cells.cell("npn13G2"))
 
 rppd = layout.create_cell("rppd", "SG13_dev", {"w": "2u", "l": "309.1u", "b": 0})
-rhigh = layout.create_cell("rhigh", "SG13_dev", {"w": "2u", "l": "14.3u", "b": 0})
+rhigh = layout.create_cell("rhigh", "SG13_dev", {"w": "2u", "l": "28.6u", "b": 0})
 cmim_hold = layout.create_cell("cmim", "SG13_dev", {"w": "58u", "l": "58u"})
 cmim_decouple = layout.create_cell("cmim", "SG13_dev", {"w": "60u", "l": "60u"})
 cmim_input = layout.create_cell("cmim", "SG13_dev", {"w": "50u", "l": "50u"})
@@ -175,121 +175,201 @@ for x in range(-150, 151, 50):
 
 
 # CAPACITORS
-# Row 1: C_br2, C_hd | C_hr, C_bf. Row 2 on the RFIN side: C_br1, and C_in
-# just above Q_rect. The RF parts stay left of the axis, away from Q_ref's
-# C_bf. Coordinates are the lower left corners of the MIM.
+# Row 1: C_b1, C_hd | C_hr, C_b2, mirrored about x = 0 with R_f between the
+# hold pair. Row 2: C_in on the RFIN side left of the HBT array, C_b3 on the
+# right. Coordinates are the lower left corners of the MIM.
 
 ROW1, ROW2 = 52.0, 122.0
-place(cmim_decouple, -154.0, ROW1)   # C_br2
+place(cmim_decouple, -154.0, ROW1)   # C_b1
 place(cmim_hold, -82.0, ROW1)        # C_hd
 place(cmim_hold, 24.0, ROW1)         # C_hr
-place(cmim_decouple, 94.0, ROW1)     # C_bf
-place(cmim_decouple, -122.0, ROW2)   # C_br1
-place(cmim_input, -56.0, ROW2)       # C_in
+place(cmim_decouple, 94.0, ROW1)     # C_b2
+place(cmim_input, -90.0, ROW2)       # C_in
+place(cmim_decouple, 94.0, ROW2)     # C_b3
 
-# bottom plates on VSS: row 1 joined on Metal5, C_br1 down to C_br2
+# bottom plates on VSS: row 1 joined on Metal5, C_b3 down to C_b2
 rect("Metal5", -154.6, ROW1 - 0.6, 154.6, ROW1 + 2.0)
-rect("Metal5", -122.6, ROW1 + 60.0, -120.0, ROW2)
+rect("Metal5", 96.0, ROW1 + 60.0, 99.0, ROW2)
 rect("Metal5", -160.0, 48.0, -152.0, ROW1)
 via(VSS_LEFT, 48.5, "Metal2", "Metal5")
 
 
-# RECTIFIER AND REFERENCE
-# Q_rect and Q_ref in one orientation, 7.5 um apart about the axis x = 0,
-# between two dummies, so that their V_BE cancel in V_DET - V_REF. Each
-# device's base and collector meet on a Metal1 bar on its outer side.
+# RECTIFIER AND REFERENCE ARRAYS
+# Twelve Q_rect (A) and twelve Q_ref (B) units in a 4 x 6 block. The pattern
+# is unchanged by a turn of 180 degrees about (0, ARRAY_Y), so both arrays
+# share that centroid and a linear gradient in any direction cancels in
+# V_DET - V_REF. Each row and each column holds equal numbers of A and B.
+# Every unit has the same orientation and the same wiring.
 
-HBT_Y = 90.0
-Q_RECT, Q_REF = -3.75, 3.75
-DUMMIES = (-11.25, 11.25)
-for x in (DUMMIES[0], Q_RECT, Q_REF, DUMMIES[1]):
-    place(npn, x, HBT_Y)
-
-
-def diode_bar(x, side, top_y):
-    bar = x + 1.6 * side
-    vwire("Metal1", bar, HBT_Y - 1.14, top_y, 0.4)
-    hwire("Metal1", bar, x + 0.8 * side, HBT_Y - 1.14, 0.24)   # base
-    hwire("Metal1", bar, x + 0.8 * side, HBT_Y + 1.13, 0.24)   # collector
-    return bar
+PATTERN = ["BAABBA", "ABBAAB", "BAABBA", "ABBAAB"]   # bottom row first
+COLUMN_PITCH, ROW_PITCH = 7.5, 8.0
+ARRAY_Y = 142.0
+TRACK = 2.4           # emitter tracks above (er) and below (ef) each unit
+ER_X, EF_X = -32.5, 32.5
+JOG_Y = 115.0
 
 
-for x, side in ((Q_RECT, -1), (Q_REF, 1)):
-    bar = diode_bar(x, side, HBT_Y + 6.0)
-    via(bar, HBT_Y + 6.0, "Metal1", "Metal4")
+def unit_xy(row, column):
+    return (column - 2.5) * COLUMN_PITCH, ARRAY_Y + (row - 1.5) * ROW_PITCH
 
-# dummies: emitter joined to base and collector, all on VSS
-for x in DUMMIES:
-    side = 1 if x > 0 else -1
-    bar = diode_bar(x, side, HBT_Y + 1.13)
-    rect("Metal1", x - 0.35, HBT_Y - 1.1, x + 0.35, HBT_Y + 1.1)
-    vwire("Metal1", bar, HBT_Y - 5.4, HBT_Y - 1.14, 0.4)
-    substrate_tap(x, HBT_Y - 5.4)
-    hwire("Metal1", bar, x, HBT_Y - 5.4, 0.5)
-    via(bar, HBT_Y - 5.4, "Metal1", "Metal3")
-    vwire("Metal3", bar, HBT_Y - 5.4, ROW1 + 1.0)
-    via(bar, ROW1 + 1.0, "Metal3", "Metal5")
+
+# Dummy ring: one unit all round the block, so the edge units see the same
+# neighbours as the inner ones
+ROWS_ALL, COLUMNS_ALL = range(-1, 5), range(-1, 7)
+for row in ROWS_ALL:
+    for column in COLUMNS_ALL:
+        place(npn, *unit_xy(row, column))
+
+# active units: base and collector on a Metal1 bar, VB up a Metal2 column
+for row, letters in enumerate(PATTERN):
+    for column, letter in enumerate(letters):
+        x, y = unit_xy(row, column)
+        bar = x + 1.6
+        vwire("Metal1", bar, y - 1.14, y + 1.13, 0.4)
+        hwire("Metal1", bar, x + 0.8, y - 1.14, 0.24)   # base
+        hwire("Metal1", bar, x + 0.8, y + 1.13, 0.24)   # collector
+        via(bar, y, "Metal1", "Metal2")
+
+        track = y + TRACK if letter == "A" else y - TRACK
+        via(x, y, "Metal2", "Metal3")
+        vwire("Metal3", x, y, track)
+        via(x, track, "Metal3", "Metal4")
+
+# Emitter tracks on Metal4. er leaves every row to the left, where C_in is,
+# and ef to the right, so the RF wiring stays on the left of the block.
+for row, letters in enumerate(PATTERN):
+    y = unit_xy(row, 0)[1]
+    last_a = max(column for column, letter in enumerate(letters) if letter == "A")
+    first_b = min(column for column, letter in enumerate(letters) if letter == "B")
+    hwire("Metal4", ER_X, unit_xy(row, last_a)[0], y + TRACK)
+    hwire("Metal4", unit_xy(row, first_b)[0], EF_X, y - TRACK)
+vwire("Metal4", ER_X, JOG_Y, unit_xy(3, 0)[1] + TRACK, 1.0)
+vwire("Metal4", EF_X, JOG_Y, unit_xy(3, 0)[1] - TRACK, 1.0)
+
+# er to the bottom plate of C_in
+rect("Metal5", -40.0, 139.5, ER_X + 0.5, 141.5)
+via(ER_X, 140.5, "Metal4", "Metal5")
+
+# VB column lines and the bus above the block
+VB_BUS_Y = unit_xy(4, 0)[1] + 6.3
+for column in range(6):
+    vwire("Metal2", unit_xy(0, column)[0] + 1.6, unit_xy(0, 0)[1], VB_BUS_Y)
+hwire("Metal2", unit_xy(0, 0)[0] + 1.6, unit_xy(0, 5)[0] + 1.6, VB_BUS_Y)
+
+# Dummies: emitter, base and collector shorted on Metal1 and tied to a
+# Metal1 ring on VSS just outside the block, with substrate taps on the ring
+RING_LEFT, RING_RIGHT = unit_xy(0, -1)[0] - 4.3, unit_xy(0, 6)[0] + 4.3
+RING_BOTTOM, RING_TOP = unit_xy(-1, 0)[1] - 4.5, unit_xy(4, 0)[1] + 4.8
+hwire("Metal1", RING_LEFT, RING_RIGHT, RING_BOTTOM)
+hwire("Metal1", RING_LEFT, RING_RIGHT, RING_TOP)
+vwire("Metal1", RING_LEFT, RING_BOTTOM, RING_TOP)
+vwire("Metal1", RING_RIGHT, RING_BOTTOM, RING_TOP)
+
+for row in ROWS_ALL:
+    for column in COLUMNS_ALL:
+        if 0 <= row < 4 and 0 <= column < 6:
+            continue
+        x, y = unit_xy(row, column)
+        rect("Metal1", x - 0.35, y - 1.1, x + 0.35, y + 1.1)
+        if row == -1:
+            vwire("Metal1", x, y, RING_BOTTOM, 0.7)
+            substrate_tap(x, RING_BOTTOM)
+        elif row == 4:
+            vwire("Metal1", x, y, RING_TOP, 0.7)
+            substrate_tap(x, RING_TOP)
+        else:
+            hwire("Metal1", x, RING_LEFT if column < 0 else RING_RIGHT, y, 0.6)
+for row in ROWS_ALL:
+    y = unit_xy(row, 0)[1]
+    substrate_tap(RING_LEFT, y)
+    substrate_tap(RING_RIGHT, y)
+
+# ring down to the bottom plates of C_hd and C_hr
+for x in (unit_xy(0, -1)[0], unit_xy(0, 6)[0]):
+    via(x, RING_BOTTOM, "Metal1", "Metal5")
+    rect("Metal5", x - 0.75, ROW1 + 60.0, x + 0.75, RING_BOTTOM + 0.4)
 
 
 # HOLD FILTERS
-# R_f and C_hold mirrored about the axis, so that both R_f C_hold poles and
-# tempcos match. Emitter ends up.
+# R_f units in one row as d r r d between two rhigh dummies on VSS, so both
+# pairs share one centre and see the same gradient and the same neighbours.
+# Emitter ends up. C_hd and C_hr mirror each other about x = 0.
 
-RF_Y = 62.0
-R_FD, R_FR = -6.0, 6.0
-place(rhigh, R_FD - 1.0, RF_Y)
-place(rhigh, R_FR - 1.0, RF_Y)
+RF_Y = 66.0
+RF_ROW = ["dummy", "d", "r", "r", "d", "dummy"]
+RF_X = [(index - 2.5) * 3.0 for index in range(len(RF_ROW))]   # body centres
+for x in RF_X:
+    place(rhigh, x - 1.0, RF_Y)
 
-# emitters down to the upper heads of R_f
-for emitter, resistor in ((Q_RECT, R_FD), (Q_REF, R_FR)):
-    via(emitter, HBT_Y, "Metal2", "Metal3")
-    vwire("Metal3", emitter, HBT_Y, 78.5)
-    hwire("Metal3", emitter, resistor, 78.5)
-    vwire("Metal1", resistor, RF_Y + 14.5, 78.5, 0.8)
-    via(resistor, 78.5, "Metal1", "Metal3")
+LOW_HEAD, HIGH_HEAD = RF_Y - 0.28, RF_Y + 28.88
+R_TOP, D_TOP = HIGH_HEAD + 1.3, HIGH_HEAD + 2.8
+R_BOTTOM, D_BOTTOM = LOW_HEAD - 1.3, LOW_HEAD - 2.8
+VREF_Y = LOW_HEAD - 4.3
+D_X, R_X = RF_X[4], RF_X[3]
+
+# r pair joined on Metal1, d pair bridged over it on Metal2
+for x in (-R_X, R_X):
+    vwire("Metal1", x, HIGH_HEAD, R_TOP, 0.8)
+    vwire("Metal1", x, LOW_HEAD, R_BOTTOM, 0.8)
+hwire("Metal1", -R_X, R_X, R_TOP, 0.6)
+hwire("Metal1", -R_X, R_X, R_BOTTOM, 0.6)
+for x in (-D_X, D_X):
+    vwire("Metal1", x, HIGH_HEAD, D_TOP, 0.8)
+    vwire("Metal1", x, LOW_HEAD, D_BOTTOM, 0.8)
+    via(x, D_TOP, "Metal1", "Metal2")
+    via(x, D_BOTTOM, "Metal1", "Metal2")
+hwire("Metal2", -D_X, D_X, D_TOP)
+
+# er and ef down from the array
+via(-D_X, D_TOP, "Metal2", "Metal4")
+hwire("Metal4", ER_X, -D_X, JOG_Y)
+vwire("Metal4", -D_X, D_TOP, JOG_Y)
+via(0.0, R_TOP, "Metal1", "Metal4")
+hwire("Metal4", 0.0, EF_X, JOG_Y)
+vwire("Metal4", 0.0, R_TOP, JOG_Y)
+
+# dummies: both heads to the VSS strip under row 1
+for x, side in ((RF_X[0], -1), (RF_X[-1], 1)):
+    outer = x + 2.0 * side
+    for head in (LOW_HEAD, HIGH_HEAD):
+        hwire("Metal1", x, outer, head, 0.26)
+    vwire("Metal1", outer, ROW1 + 1.0, HIGH_HEAD)
+    via(outer, ROW1 + 1.0, "Metal1", "Metal5")
 
 # lower heads to the C_hold top plates and the adder inputs
-HOLD_Y = 59.0
-for resistor, landing, track_y, exit_x in ((R_FD, -17.0, 44.5, VDET_X), (R_FR, 17.0, 43.0, VREF_X)):
-    vwire("Metal1", resistor, RF_Y - 0.3, HOLD_Y, 0.8)
-    via(resistor, HOLD_Y, "Metal1", "Metal2")
-    hwire("Metal2", resistor, landing, HOLD_Y)
-    via(landing, HOLD_Y, "Metal2", "TopMetal1")
-    hwire("TopMetal1", landing, 25.0 if landing > 0 else -25.0, HOLD_Y, 1.64)
-    vwire("Metal3", landing, HOLD_Y, track_y)
+via(0.0, R_BOTTOM, "Metal1", "Metal3")
+vwire("Metal3", 0.0, R_BOTTOM, VREF_Y)
+hwire("Metal3", 0.0, 17.0, VREF_Y)
+hwire("Metal2", -17.0, D_X, D_BOTTOM)
+for landing, hold_y, bottom, track_y, exit_x in ((-17.0, D_BOTTOM, "Metal2", 44.5, VDET_X),
+                                                 (17.0, VREF_Y, "Metal3", 43.0, VREF_X)):
+    via(landing, hold_y, bottom, "TopMetal1")
+    hwire("TopMetal1", landing, 25.0 if landing > 0 else -25.0, hold_y, 1.64)
+    vwire("Metal3", landing, hold_y, track_y)
     via(landing, track_y, "Metal3", "Metal4")
     hwire("Metal4", landing, exit_x, track_y)
     via(exit_x, track_y, "Metal3", "Metal4")
     vwire("Metal3", exit_x, track_y, row_y("id" if landing < 0 else "ir"))
 
 
-# VB AND RF INPUT
-# VB leaves each diode bar on Metal4 at y = 96 for the top plates of its
-# decoupling capacitors, and the rectifier's emitter runs up to C_in.
+# VB DECOUPLING
+# VB rises from the bus to a TopMetal1 track above the block and C_in, which
+# reaches the top plates of C_b3 and C_b1. C_b3 passes it down to C_b2.
 
-VB_Y = HBT_Y + 6.0
-for bar, landing_x, landing_y in ((Q_RECT - 1.6, -59.0, 128.0), (Q_REF + 1.6, 124.0, 117.0)):
-    hwire("Metal4", bar, landing_x, VB_Y, 3.0)
-    vwire("Metal4", landing_x, VB_Y, landing_y, 3.0)
-    via(landing_x, landing_y, "Metal4", "TopMetal1")
-hwire("TopMetal1", -63.0, -59.0, 128.0, 3.0)      # C_br1
-rect("TopMetal1", -118.0, 111.0, -108.0, 123.0)   # C_br2 to C_br1
-rect("TopMetal1", 119.0, 111.0, 129.0, 118.0)     # C_bf
-
-vwire("Metal3", Q_RECT, HBT_Y, 117.0, 1.0)
-via(Q_RECT, 117.0, "Metal3", "Metal4")
-hwire("Metal4", Q_RECT, -10.0, 117.0, 2.0)
-via(-10.0, 117.0, "Metal4", "Metal5")
-rect("Metal5", -11.0, 116.6, -9.0, ROW2)
+VB_TRACK_Y = 176.0
+via(0.0, VB_BUS_Y, "Metal2", "TopMetal1")
+vwire("TopMetal1", 0.0, VB_BUS_Y, VB_TRACK_Y, 3.0)
+hwire("TopMetal1", -124.0, 124.0, VB_TRACK_Y, 3.0)
+vwire("TopMetal1", -124.0, ROW1 + 59.0, VB_TRACK_Y, 3.0)
+rect("TopMetal1", 119.0, ROW1 + 59.0, 129.0, ROW2 + 1.0)
 
 
 # PORTS
 
-label("TopMetal1", "rfin", -31.0, 147.0)
-label("Metal4", "vbr", -40.0, VB_Y)
-label("Metal4", "vbf", 40.0, VB_Y)
-label("Metal3", "er", Q_RECT, 100.0)
-label("Metal3", "ef", Q_REF, 80.0)
+label("TopMetal1", "rfin", -65.0, ROW2 + 25.0)
+label("Metal2", "vb", 10.0, VB_BUS_Y)
+label("Metal4", "er", ER_X, ARRAY_Y)
+label("Metal4", "ef", EF_X, ARRAY_Y)
 label("Metal2", "inp", D_RIGHT, row_y("id") + 1.5)
 label("Metal2", "inn", R_RIGHT, row_y("ir") + 1.5)
 vwire("Metal3", VA_X, row_y("gr5"), -6.0)
