@@ -175,8 +175,17 @@ for the new core (commit 03e6d2a), and VSET at 15 dBm fell from 0.138 to 0.126 V
 ## Detector core layout
 
 - In the first placement C_in sat about 45 um from Q_rect, and er and VB ran on 0.5 um lines.
-  C_in now sits directly above Q_rect, and those lines are 1 to 3 um wide. The extracted er
-  carries 29 fF, most of it C_in's bottom plate.
+  C_in was then moved directly above Q_rect and those lines were widened to 1 to 3 um, which
+  left 29 fF on er, most of it C_in's bottom plate.
+- The arrayed core places the twelve rectifier and twelve reference units in a 4 x 6 block
+  (rows ABBAAB and BAABBA, unchanged by a 180 degree turn) inside a ring of dummies on VSS.
+  Every row's er track leaves to the left, where C_in is, and every ef track to the right. The
+  four R_f units sit in one row as d r r d between two rhigh dummies. The extracted er now
+  carries 61 fF (43 fF to VSS, 9 fF to VB, 4.5 fF to ef, 3 fF to RFIN) against 33 fF for the
+  single pair, and ef carries 31 fF. By the C_in divider at 1.8 GHz the extra load on er
+  costs about 0.06 dB of detector input. The block passed DRC and LVS (46 devices, 8 ports)
+  on 61,423 um2 with `signoff run signoff/detector_core.toml --only drc,lvs` on commit
+  d163ea2. The loop rows and the VSET table have not been run on it yet.
 - The GDS changed from build to build through its timestamp. It is written without
   timestamps, so the same script gives the same file.
 - On the extracted core, loop29 at the slow corner read 0.07 dB above the schematic while the
