@@ -8,8 +8,8 @@ ibias 0 ibias 10u
 ribias ibias 0 10meg
 
 * DETECTOR, ADDER AND BIAS
-xbias ibias vbn vbp vbr vbf er ef vdd 0 bias
-xcore rfin vbr vbf er ef ap an va 0 detector_core
+xbias ibias vbn vbp vb er ef vdd 0 bias
+xcore rfin vb er ef ap an va 0 detector_core
 xadd ap an va vbp vdd 0 opamp
 
 * INTEGRATOR INPUT AS LOAD
@@ -32,7 +32,7 @@ xrf lvl rfin rf_source
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(va) v(lvl) v(vbr) v(er)
+save v(va) v(lvl) v(vb) v(er)
 
 * TEMPERATURES
 * 27 C runs first, from the same start as the single-temperature sweep that the
@@ -46,7 +46,7 @@ foreach tag p27 m40 p85
   tran 50p 8.2u 0 50p
 
   * RECTIFIER COLLECTOR-EMITTER PEAK
-  let vce_rect_max_v = vecmax(v(vbr) - v(er))
+  let vce_rect_max_v = vecmax(v(vb) - v(er))
   echo "vce_rect_max_{$tag}_v = $&vce_rect_max_v"
 
   * PLATEAU MEANS

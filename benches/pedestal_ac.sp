@@ -18,8 +18,8 @@ rvset vset_s vset 1k
 * BLOCKS
 * The integrator drives io_o, and vinj closes its loop onto the real net io, which
 * feeds the replica follower and C_int in series with C_set.
-xbias ibias vbn vbp vbr vbf er ef vdd 0 bias
-xcore rfin vbr vbf er ef ap an va 0 detector_core
+xbias ibias vbn vbp vb er ef vdd 0 bias
+xcore rfin vb er ef ap an va 0 detector_core
 xadd ap an va vbp vdd 0 opamp
 xlf va vset txen ip in io vbn vbp txh txl vdd 0 loopfilter
 xint ip in io_o vbp vdd 0 opamp

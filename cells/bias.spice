@@ -1,4 +1,4 @@
-.subckt bias ibias vbn vbp vbr vbf er ef vdd vss
+.subckt bias ibias vbn vbp vb er ef vdd vss
 
 * INPUT MIRROR AND PMOS LINE
 XR_in ibias vbn vss rppd w=1u l=7.5u b=0 ; 2 kohm pin series
@@ -7,24 +7,27 @@ XMN_p vbp vbn vss vss sg13_hv_nmos w=2u l=2u ng=1
 XMP_p vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ; PMOS unit, 10 uA
 
 * SINK LINE
-* Every finger below is one 4u/2u unit. Emitter currents are 5 and 8 units,
+* Every finger below is one 8u/8u unit. Emitter currents are 5 and 8 units,
 * so N = 8/5 is set by finger count alone. N = 1.6 centres the -15 dBm drift
-* once R_f gives the adder gain its tempco.
+* once R_f gives the adder gain its tempco. The long units hold the ratio to
+* about 0.3% sigma and still saturate at 0.3 V.
 XMP_s vbs vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=3 ; 3 PMOS units, 30 uA
-XMN_s vbs vbs vss vss sg13_hv_nmos w=20u l=2u ng=5 ; 6 uA a unit, low V_DS,sat
-XMN_r er vbs vss vss sg13_hv_nmos w=20u l=2u ng=5 ; 30 uA
-XMN_f ef vbs vss vss sg13_hv_nmos w=32u l=2u ng=8 ; 48 uA
+XMN_s vbs vbs vss vss sg13_hv_nmos w=40u l=8u ng=5 ; 6 uA a unit
+XMN_r er vbs vss vss sg13_hv_nmos w=40u l=8u ng=5 ; 30 uA
+XMN_f ef vbs vss vss sg13_hv_nmos w=64u l=8u ng=8 ; 48 uA
 
 * VB REPLICA
-* 30 uA through a follower replica, a copy of Q_rect and the 0.45 V drop
+* 30 uA through a follower replica, one npn13G2 and the 0.45 V drop. The arrays run
+* 2.5 and 4 uA a unit, so the emitters sit about phi ln 12 (64 mV at 27 C) above the
+* drop, which the sinks take as headroom.
 XMP_v vbg vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=3 ; 3 PMOS units, 30 uA
 XMN_g vbg vbg vbx vss sg13_hv_nmos w=100u l=1u ng=10 ; 3 uA a finger, weak inversion
 XQ_rep vbx vbx xe vss npn13G2 Nx=1
 XR_d xe vss vss rppd w=1u l=58.1u b=0 ; 15 kohm
 
-* VB FOLLOWERS
-* Same finger and current density as the replica
-XMN_vr vdd vbg vbr vss sg13_hv_nmos w=100u l=1u ng=10 ; about 30 uA
-XMN_vf vdd vbg vbf vss sg13_hv_nmos w=160u l=1u ng=16 ; about 48 uA
+* VB FOLLOWER
+* One follower for both arrays, so its offset is common to the two emitters. 26 fingers
+* at 78 uA keep the replica's 3 uA a finger.
+XMN_v vdd vbg vb vss sg13_hv_nmos w=260u l=1u ng=26
 
 .ends bias

@@ -5,23 +5,30 @@ XMT tail vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 ; two unit fingers, 20 uA
 
 * INPUT PAIR
 * The bulk is tied to VDD. Body effect raises |V_GS| to about 1.3 V, which keeps
-* the pair saturated with its inputs at 0 V and still leaves the tail its headroom at 1.7 V.
-XM1 mirror inn tail vdd sg13_hv_pmos w=40u l=1u ng=4 ; wide for gm, moderate inversion at 10 uA
-XM2 first inp tail vdd sg13_hv_pmos w=40u l=1u ng=4 ; matched to XM1
+* the pair saturated with its inputs at 0.12 V and still leaves the tail its headroom at 1.7 V.
+* The pair and the mirror are sized for 0.4 mV input offset sigma, because the adder
+* multiplies it by 5 at V_A.
+XM1 mirror inn tail vdd sg13_hv_pmos w=180u l=3u ng=18 ; 540 um2, 0.27 mV pair sigma
+XM2 first inp tail vdd sg13_hv_pmos w=180u l=3u ng=18
 
 * MIRROR
-XM3 mirror mirror vss vss sg13_hv_nmos w=40u l=1u ng=4 ; W/L 40, near weak inversion at 10 uA
-XM4 first mirror vss vss sg13_hv_nmos w=40u l=1u ng=4 ; matched to XM3
+* Long and in strong inversion, so its gm is about 0.3 of the pair's and its
+* threshold spread counts for 0.18 mV at the input.
+XM3 mirror mirror vss vss sg13_hv_nmos w=16u l=16u ng=2 ; V_GS about 1.05 V
+XM4 first mirror vss vss sg13_hv_nmos w=16u l=16u ng=2
 
 * OUTPUT STAGE
-* XM5 is eight mirror devices wide at eight times their current, so its V_GS equals the
-* mirror's and the systematic offset cancels. The low current density also keeps some gain
-* with the output at 30 mV. Current sources are unit fingers
-* in one device to keep the transient benches short.
-XM5 out first vss vss sg13_hv_nmos w=320u l=1u ng=32 ; 8 x XM3 at 80 uA
+* XM5 stays in weak inversion, which keeps some gain with the output at 30 mV. Its
+* V_GS sits about 0.4 V below the mirror's, and the first stage's gain turns that into
+* a systematic offset of about -0.35 mV. Current sources are unit fingers in one device
+* to keep the transient benches short.
+XM5 out first vss vss sg13_hv_nmos w=320u l=1u ng=32 ; 80 uA
 XMP out vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=8 ; eight unit fingers, 80 uA
 
 * COMPENSATION
-XRZ first zero vss rppd w=1u l=12u b=0 ; about 3 kohm, zero into the left half plane
-XCC zero out cap_cmim w=30u l=30u ; about 1.35 pF, GBW near 13 MHz
+* The pair's 0.8 pF input capacitance puts a pole near 6 MHz in the adder's 33 kohm
+* feedback network. The 20 kohm nulling resistor sets the zero low enough to give back
+* that phase at the adder's 1.5 MHz crossover.
+XRZ first zero vss rppd w=1u l=77u b=0 ; about 20 kohm
+XCC zero out cap_cmim w=38u l=38u ; about 2.2 pF, GBW near 10 MHz
 .ends opamp

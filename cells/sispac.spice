@@ -1,8 +1,8 @@
 .subckt sispac vdd vss ibias txen rfin vset vapc
 
 * BLOCKS
-xbias ibias vbn vbp vbr vbf er ef vdd vss bias
-xcore rfin vbr vbf er ef ap an va vss detector_core
+xbias ibias vbn vbp vb er ef vdd vss bias
+xcore rfin vb er ef ap an va vss detector_core
 xadd ap an va vbp vdd vss opamp
 xlf va vset txen ip in io vbn vbp txh txl vdd vss loopfilter
 xint ip in io vbp vdd vss opamp

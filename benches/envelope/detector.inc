@@ -8,8 +8,8 @@ ibias 0 ibias 10u
 ribias ibias 0 10meg
 
 * DETECTOR, ADDER AND BIAS
-xbias ibias vbn vbp vbr vbf er ef vdd 0 bias
-xcore rfin vbr vbf er ef ap an va 0 detector_core
+xbias ibias vbn vbp vb er ef vdd 0 bias
+xcore rfin vb er ef ap an va 0 detector_core
 xadd ap an va vbp vdd 0 opamp
 
 * INTEGRATOR INPUT AS LOAD

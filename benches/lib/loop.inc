@@ -2,7 +2,7 @@
 vvset vset_s 0 {vtarget}
 
 .save v(env) v(vapc) v(txen) v(xdut.xbuf.gate) i(vdd)
-.save v(xdut.vbr) v(xdut.er) v(xdut.vbf) v(xdut.ef) v(xdut.xbias.vbx) v(xdut.xbias.xe)
+.save v(xdut.vb) v(xdut.er) v(xdut.ef) v(xdut.xbias.vbx) v(xdut.xbias.xe)
 
 .control
 set num_threads=1
@@ -12,8 +12,8 @@ let vapc = v(vapc)
 let txen = v(txen)
 let gate = v(xdut.xbuf.gate)
 let idd = -i(vdd)
-let vce_rect = v(xdut.vbr) - v(xdut.er)
-let vce_ref = v(xdut.vbf) - v(xdut.ef)
+let vce_rect = v(xdut.vb) - v(xdut.er)
+let vce_ref = v(xdut.vb) - v(xdut.ef)
 let vce_replica = v(xdut.xbias.vbx) - v(xdut.xbias.xe)
 meas tran idd_avg avg idd from=14u to=15u
 meas tran vce_rect_max max vce_rect from=1u to=15u
