@@ -221,3 +221,68 @@ on the tree of commit 671eb2c with the model files added. In the CI sign-off run
 b76e606 the model and the transistors (extracted core) differed by at most 0.042 dB (tt), 0.032
 dB (slow) and 0.036 dB (fast) in settled output, by 0.080, 0.076 and 0.088 us in settling at
 15 dBm, and by +0.6, -0.4 and +3.2 mV in pedestal.
+
+## Offset sizing for the arrayed core
+
+The core now has twelve npn13G2 units a side on one VB node. The bias cell and the op-amp were
+sized to the offset allowances at V_A that go with it: about 4.3 mV for the arrays, 0.4 mV
+input-referred for each op-amp (2 mV at V_A for the adder), and 0.5% sigma for the sink
+ratio N.
+
+- One VB follower of 26 fingers now drives vb at 78 uA, the replica's 3 uA a finger, so its
+  offset is common to both emitters. The sinks are 8u/8u units, five for Q_rect and eight for
+  Q_ref, in place of 4u/2u units. They run at V_GS = 0.95 V, so they saturate near 0.3 V, and
+  the emitters sit about 0.51 V up at typical, since the arrays run at a twelfth of the
+  replica's current density. With no RF the emitters sat at 0.534 to 0.543 V against a sink
+  V_DS,sat of 0.280 V at the slow corner, and at 0.492 to 0.506 V against 0.328 V at the fast
+  corner (operating point of the bias cell, core and adder, ngspice alone, deck not kept).
+  In a bias-cell deck with both emitters held at 0.5 V, N read
+  1.5999 with 0.29% sigma over 100 mismatch seeds (ngspice alone, tt, deck not kept).
+- The op-amp's input pair went from 40u/1u to 180u/3u and its mirror from 40u/1u to 16u/16u.
+  The long mirror runs in strong inversion with a gm of about 0.3 of the pair's, so its
+  threshold spread counts for 0.18 mV at the input. In a unity-gain buffer deck with the
+  kit's mismatch library, the input offset sigma was 0.36 mV at 0.4 V (120 seeds) and
+  0.37 mV at 0.13 V (50 seeds), against 2.6 mV for the old sizing in the same deck (ngspice
+  alone at tt, deck not kept).
+- The first resize kept the 3 kohm nulling resistor and 1.35 pF Miller capacitor, and the
+  adder's phase margin fell from 67 to 36 deg at typical and 34 deg at slow. The pair's gate
+  capacitance (0.8 pF for a 160u/2u trial, 1.4 pF at 180u/3u) makes a pole near 6 MHz with
+  the 33 kohm of R_in' and R_fb at each input, and the mirror's pole takes a few degrees more.
+  A 20 kohm nulling resistor puts the zero low enough to give back that phase at the adder's
+  crossover, and a 2.2 pF Miller capacitor lowers that crossover from 2.4 to 1.5 MHz. GBW is
+  about 10 MHz into 1 pF. A 25 kohm resistor with 1.35 pF gave 58 deg for the adder but
+  cost the integrator 50 deg.
+- XM5 stays in weak inversion for gain with the output at 30 mV, so its V_GS no longer equals
+  the mirror's (0.65 against 1.05 V). The systematic offset is -0.35 mV at typical and -0.24
+  to -0.53 mV over the corners and inputs from 0.12 to 0.86 V, against 0.02 mV before. It
+  enters the VSET table with the adder's output.
+
+The figures below are from `signoff sim signoff/sispac.toml BENCH --corner C --schematic
+--samples 0` on commit 6cf0f2b, with the core as schematic.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| adder phase margin, lowest of three points | 57.3 deg | 57.6 deg | 57.1 deg |
+| integrator phase margin | 108.9 deg | 103.1 deg | 104.4 deg |
+| pedestal loop phase margin | 93.8 deg | 99.3 deg | 84.1 deg |
+| detector step, 10 to 90% | 0.163 us | 0.176 us | 0.154 us |
+| drift at 0 dBm | -0.006 dB | -0.045 dB | -0.062 dB |
+| drift at -15 dBm | +0.064 dB | +0.097 dB | +0.088 dB |
+
+N and the R_f tempco were left as they were, because the drift stayed centred.
+
+With the VSET table taken from the typical detector sweep of the schematic core (commit
+dfcf920, VSET at 15 dBm 0.132 V, about 17 mV/dB there), the loops read as follows. Both are
+schematic runs of single benches on commit dfcf920 (`signoff sim signoff/sispac.toml loop15
+--corner tt --schematic --samples 0` and the same for loop29 at slow). The loops at the other
+corners, the step bench and the mismatch runs were not run on this netlist.
+
+| figure | loop15, typical | loop29, slow |
+|---|---|---|
+| PA output error | +0.009 dB | +0.276 dB |
+| settling from TXEN | 3.19 us | 0.87 us |
+| excursion above target | 0.009 dB | 0.276 dB |
+| pedestal, V_APC 0.5 us after TXEN | 0.801 V | 1.184 V |
+| follower gate below VDD | 1.461 V | 0.522 V |
+| supply current | 0.568 mA | 0.606 mA |
+| peak HBT V_CE (the replica) | 0.758 V | 0.835 V |
