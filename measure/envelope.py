@@ -128,13 +128,13 @@ def fit(files, vdd, temp):
                                                 [mean for _, mean, _ in found], temp)
     tau = envfit.detector_pole(detector, found)
 
-    path = read(files["path"], "time", ["txen", "vapc", "gate", "va", "vp"])
+    path = read(files["path"], "time", ["txen", "vapc", "gate", "va", "vp", "vn"])
     stage, follower_error = envfit.fit_path(path, vdd)
 
     params = dict(gains)
     params["tau_det"] = tau
     params.update({name: stage[name] for name in
-                   ("rc_int", "vg_pedestal", "vg_top", "apc_0", "apc_1", "apc_2",
+                   ("rc_int", "offset", "vg_pedestal", "vg_top", "apc_0", "apc_1", "apc_2",
                     "apc_top", "apc_knee", "apc_tail")})
     figures = [
         ("fit_gain", gains["gain"]),
@@ -143,6 +143,7 @@ def fit(files, vdd, temp):
         ("fit_detector_err_mv", detector_error * 1e3),
         ("fit_tau_det_ns", tau * 1e9),
         ("fit_rc_int_us", stage["rc_int"] * 1e6),
+        ("fit_offset_mv", stage["offset"] * 1e3),
         ("fit_vg_pedestal_v", stage["vg_pedestal"]),
         ("fit_vg_top_v", stage["vg_top"]),
         ("fit_vapc_max_v", stage["vapc_max"]),

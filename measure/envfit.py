@@ -26,6 +26,7 @@ RAMP_START = 0.2
 RAMP_STOP = 0.2
 MIN_RAMP_POINTS = 10
 FOLLOWER_RESIDUAL = 10e-3  # V
+OFFSET_LIMIT = 30e-3  # V, about ten sigma of the op-amp
 
 
 def thermal_voltage(temp_c):
@@ -141,13 +142,22 @@ def follower(gate, pedestal, apc_0, apc_1, apc_2, apc_top, apc_knee, apc_tail):
 
 
 def fit_path(table, vdd):
-    """Pedestal, integrator time constant, op-amp top and follower transfer."""
+    """Pedestal, op-amp offset, integrator time constant, op-amp top and follower transfer."""
     t = table["time"]
-    gate, vapc, va, vp = table["gate"], table["vapc"], table["va"], table["vp"]
+    gate, vapc, va, vp, vn = (table[name] for name in ("gate", "vapc", "va", "vp", "vn"))
     edge = txen_edge(t, table["txen"], vdd)
     if edge < PEDESTAL_WINDOW + 0.05e-6:
         raise MeasureError(f"TXEN rises at {edge * 1e6:.3g} us, too early for the pedestal")
-    pedestal = waveform.window_mean(t, gate, edge - PEDESTAL_WINDOW - 0.01e-6, edge - 0.01e-6)
+    window = (edge - PEDESTAL_WINDOW - 0.01e-6, edge - 0.01e-6)
+    pedestal = waveform.window_mean(t, gate, *window)
+
+    # OP-AMP OFFSET
+    # With TXEN low the op-amp is closed through the pedestal replica, (+) on the
+    # pedestal reference and (-) on the replica's source.
+    offset = waveform.window_mean(t, vn - vp, *window)
+    if abs(offset) > OFFSET_LIMIT:
+        raise MeasureError(f"op-amp input difference of {offset * 1e3:.3g} mV before TXEN, "
+                           f"so the pedestal loop is not in linear feedback")
 
     after = t > edge + SWITCH_SETTLE
     if np.count_nonzero(after) < MIN_RAMP_POINTS:
@@ -163,7 +173,7 @@ def fit_path(table, vdd):
         raise MeasureError(f"{np.count_nonzero(ramp)} samples on the integrator ramp, "
                            f"need {MIN_RAMP_POINTS}")
     slope = np.polyfit(t[ramp], gate[ramp], 1)[0]
-    drive = float(np.mean(vp[ramp] - va[ramp]))
+    drive = float(np.mean(vp[ramp] + offset - va[ramp]))
     if slope <= 0 or drive <= 0:
         raise MeasureError(f"integrator ramp of {slope * 1e-6:.3g} V/us for a drive of "
                            f"{drive * 1e3:.3g} mV, both must be positive")
@@ -180,7 +190,7 @@ def fit_path(table, vdd):
         "follower fit", "misses by", FOLLOWER_RESIDUAL, residual, start,
         bounds=([0.0, 0.1, -2.0, 0.2, 1e-3, 0.0], [vdd, 2.0, 2.0, vdd + 1.0, 0.5, 1.0]))
     return {
-        "rc_int": rc_int, "vg_pedestal": pedestal, "vg_top": top,
+        "rc_int": rc_int, "offset": offset, "vg_pedestal": pedestal, "vg_top": top,
         "apc_0": apc_0, "apc_1": apc_1, "apc_2": apc_2,
         "apc_top": apc_top, "apc_knee": apc_knee, "apc_tail": apc_tail,
         "vapc_max": float(np.max(y)),

@@ -18,6 +18,7 @@ module sispac_env(txen, vset, lvl, vapc, va, vg);
     // INTEGRATOR AND SET POINT
     parameter real rc_int = 0.7u from (0:inf);       // R_int C_int, also R_set C_set
     parameter real rc_hold = 1u from (0:inf);        // return to the pedestal with TXEN low
+    parameter real offset = 0.0;                     // op-amp input, V(-) - V(+) in linear feedback
     parameter real vg_pedestal = 1.6;                // op-amp output with TXEN low
     parameter real vg_top = 3.2;                     // op-amp output, top of range
     parameter real vg_bottom = 0.0;
@@ -77,8 +78,9 @@ module sispac_env(txen, vset, lvl, vapc, va, vg);
         // INTEGRATOR
         // The output node is pulled back to the pedestal while TXEN is low, so every
         // burst starts from there, and it is held inside the op-amp's output range.
+        // The loop settles where V_A equals the set point plus the op-amp's offset.
         s = 0.5 * (1 + tanh((V(txen) - vdd / 2) / txen_width));
-        I(vg) <+ rc_int * ddt(V(vg)) - s * (V(vp) - V(va))
+        I(vg) <+ rc_int * ddt(V(vg)) - s * (V(vp) + offset - V(va))
                  - (1 - s) * (vg_pedestal - V(vg)) * rc_int / rc_hold
                  + 1e3 * (softplus(V(vg) - vg_top, 2m) - softplus(vg_bottom - V(vg), 2m));
 

@@ -95,18 +95,19 @@ def test_plateaus_need_enough_levels():
 
 # V_APC PATH
 
-def path_run(rc=0.7e-6, pedestal=1.6, top=3.2, slope=0.82, limit=None, vdd=3.3):
+def path_run(rc=0.7e-6, pedestal=1.6, top=3.2, slope=0.82, limit=None, vdd=3.3, offset=0.0):
     t = np.arange(0, 5e-6, 2e-9)
     edge = 1e-6
     txen = np.where(t < edge, 0.0, vdd)
     va = np.full_like(t, 0.05)
-    vp = np.full_like(t, 0.40)
-    gate = np.minimum(pedestal + np.maximum(t - edge, 0) * (0.40 - 0.05) / rc, top)
+    vp = np.where(t < edge, 0.80, 0.40)
+    vn = np.where(t < edge, 0.80 + offset, 0.40)
+    gate = np.minimum(pedestal + np.maximum(t - edge, 0) * (0.40 + offset - 0.05) / rc, top)
     vapc = 0.76 + slope * (gate - pedestal)
     if limit is not None:
         vapc = np.minimum(vapc, limit)
     vapc = np.where(t < edge, 0.0, vapc)
-    return {"time": t, "txen": txen, "vapc": vapc, "gate": gate, "va": va, "vp": vp}
+    return {"time": t, "txen": txen, "vapc": vapc, "gate": gate, "va": va, "vp": vp, "vn": vn}
 
 
 def test_path_fit_known_answer():
@@ -118,6 +119,20 @@ def test_path_fit_known_answer():
     assert fitted["apc_1"] == pytest.approx(0.82, rel=0.02)
     assert worst < 5e-3
     assert envfit.fit_path(path_run(rc=1.4e-6), 3.3)[0]["rc_int"] == pytest.approx(1.4e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3, 12e-3])
+def test_path_fit_reads_the_op_amp_offset_with_its_sign(offset):
+    fitted, _ = envfit.fit_path(path_run(offset=offset), 3.3)
+    assert fitted["offset"] == pytest.approx(offset, abs=1e-5)
+    assert fitted["rc_int"] == pytest.approx(0.7e-6, rel=0.01)
+
+
+def test_path_fit_refuses_a_pedestal_loop_out_of_feedback():
+    with pytest.raises(MeasureError):
+        envfit.fit_path(path_run(offset=0.2), 3.3)
+    with pytest.raises(MeasureError):
+        envfit.fit_path(path_run(offset=-0.2), 3.3)
 
 
 def test_path_fit_follows_a_limited_follower():
@@ -139,7 +154,7 @@ def test_path_fit_needs_a_ramp_and_a_rising_txen():
     low = dict(table, txen=np.zeros_like(table["txen"]))
     with pytest.raises(MeasureError):
         envfit.fit_path(low, 3.3)
-    backwards = dict(table, vp=np.full_like(table["vp"], 0.0))
+    backwards = dict(table, vp=np.full_like(table["vp"], 0.0), vn=np.full_like(table["vn"], 0.0))
     with pytest.raises(MeasureError):
         envfit.fit_path(backwards, 3.3)
 

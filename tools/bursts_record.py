@@ -45,6 +45,7 @@ FIT = (("gain", "adder gain times ideality", 1, "{:.3f}"),
        ("coupling", "emitter swing per volt at RFIN", 1, "{:.3f}"),
        ("tau_det", "detector pole, each of three (ns)", 1e9, "{:.1f}"),
        ("rc_int", "R_int C_int (us)", 1e6, "{:.3f}"),
+       ("offset", "integrator op-amp offset (mV)", 1e3, "{:.2f}"),
        ("vg_pedestal", "gate with TXEN low (V)", 1, "{:.3f}"),
        ("vg_top", "top of the gate range (V)", 1, "{:.3f}"))
 

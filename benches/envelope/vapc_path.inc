@@ -2,7 +2,8 @@
 * The whole circuit with RFIN terminated and no RF. VSET sits above the detector's
 * zero-input output, so after TXEN the integrator ramps its output from the pedestal
 * gate voltage to the top of its range, and the follower's transfer into its load is
-* traced on the way.
+* traced on the way. Before the edge the integrator op-amp is in linear feedback
+* through the pedestal replica, and its input difference is its offset.
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -28,12 +29,13 @@ cload vapc 0 20p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(txen) v(vapc) v(xdut.io) v(xdut.va) v(xdut.ip)
+save v(txen) v(vapc) v(xdut.io) v(xdut.va) v(xdut.ip) v(xdut.in)
 tran 1n 5u 0 10n
 let txen = v(txen)
 let vapc = v(vapc)
 let gate = v(xdut.io)
 let va = v(xdut.va)
 let vp = v(xdut.ip)
-wrdata vapc_path.txt txen vapc gate va vp
+let vn = v(xdut.in)
+wrdata vapc_path.txt txen vapc gate va vp vn
 .endc
