@@ -1,0 +1,41 @@
+SISPAC static offset at 15 dBm, TXEN low, RF plateaus
+.include ../cells/sispac.spice
+.include lib/pa.sp
+.include lib/vset.inc
+
+* TXEN LOW
+* The integrator op-amp is then closed through the pedestal replica and R_int is open,
+* as in the settled loop, where R_int carries no current.
+vtxen txen 0 0
+
+* Same DUT lines as the loop benches, so a seed gives the same devices as in loop15
+.include lib/dut.inc
+vvset vset_s 0 {vset15}
+
+* RF LEVEL IN DBM
+* 2 dB plateaus from -21 to -9 dBm. The adder is slowest near its lowest output, so the
+* low plateaus are longer. The first one also holds the rise from no carrier.
+vlvl lvl 0 pwl(0 -21 0.70u -21 0.71u -19 1.20u -19 1.21u -17 1.60u -17 1.61u -15 1.90u -15
++ 1.91u -13 2.20u -13 2.21u -11 2.50u -11 2.51u -9 2.80u -9)
+xrf lvl rfin rf_source
+
+* VAPC LOAD
+rload vapc 0 10k
+cload vapc 0 20p
+
+.save v(lvl) v(xdut.va) v(xdut.ip) v(xdut.in) v(vset_s)
+
+.control
+set num_threads=1
+tran 50p 2.8u 0 50p
+let lvl = v(lvl)
+let va = v(xdut.va)
+let inp = v(xdut.ip)
+let inn = v(xdut.in)
+let vset = v(vset_s)
+linearize lvl va inp inn vset
+set wr_singlescale
+set wr_vecnames
+wrdata offset15.txt lvl va inp inn vset
+.endc
+.end
