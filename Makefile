@@ -11,9 +11,10 @@ CROSSING_CORNERS ?= fast_low,slow_passive_bcs,fast_passive_wcs
 CROSSING_BENCHES ?= adder_ac integrator_ac pedestal_ac detstep drift loop15 loop29
 DRIFT_SAMPLES ?= 50
 LOOP15_SAMPLES ?= 10
+OFFSET15_SAMPLES ?= 100
 BURST_CORNERS ?= tt,slow,fast
 
-.PHONY: all setup test loop23 vset datasheet layout model model-speed signoff ci clean crossings mismatch mismatch-drift mismatch-loop15 bursts
+.PHONY: all setup test loop23 vset datasheet layout model model-speed signoff ci clean crossings mismatch mismatch-drift mismatch-loop15 mismatch-offset15 bursts
 
 all: loop23
 
@@ -65,12 +66,13 @@ crossings: setup layout
 	{ echo "CPU time of the shell and its children:"; times; } >> build/crossings.log; \
 	cat build/crossings.log; exit $$status
 
-mismatch: mismatch-drift mismatch-loop15
+mismatch: mismatch-drift mismatch-loop15 mismatch-offset15
 
 SAMPLES_drift = $(DRIFT_SAMPLES)
 SAMPLES_loop15 = $(LOOP15_SAMPLES)
+SAMPLES_offset15 = $(OFFSET15_SAMPLES)
 
-mismatch-drift mismatch-loop15: mismatch-%: setup layout
+mismatch-drift mismatch-loop15 mismatch-offset15: mismatch-%: setup layout
 	mkdir -p build/mismatch
 	status=0; signoff sim sweeps/mismatch.toml $* --corner tt --samples $(SAMPLES_$*) \
 		-j $(JOBS) --out build/mismatch/$* > build/mismatch/$*.log 2>&1 || status=$$?; \

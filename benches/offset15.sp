@@ -15,8 +15,8 @@ vvset vset_s 0 {vset15}
 * RF LEVEL IN DBM
 * 2 dB plateaus from -21 to -9 dBm. The adder is slowest near its lowest output, so the
 * low plateaus are longer. The first one also holds the rise from no carrier.
-vlvl lvl 0 pwl(0 -21 0.70u -21 0.71u -19 1.20u -19 1.21u -17 1.60u -17 1.61u -15 1.90u -15
-+ 1.91u -13 2.20u -13 2.21u -11 2.50u -11 2.51u -9 2.80u -9)
+vlvl lvl 0 pwl(0 -21 0.80u -21 0.81u -19 1.30u -19 1.31u -17 1.75u -17 1.76u -15 2.15u -15
++ 2.16u -13 2.50u -13 2.51u -11 2.80u -11 2.81u -9 3.10u -9)
 xrf lvl rfin rf_source
 
 * VAPC LOAD
@@ -27,7 +27,7 @@ cload vapc 0 20p
 
 .control
 set num_threads=1
-tran 50p 2.8u 0 50p
+tran 50p 3.1u 0 50p
 let lvl = v(lvl)
 let va = v(xdut.va)
 let inp = v(xdut.ip)

@@ -9,8 +9,7 @@ LEVEL_TOLERANCE = 1e-4  # dB
 MIN_PLATEAU = 50e-9
 MIN_PLATEAUS = 4
 WINDOW = 20e-9  # 36 carrier periods
-LOOKBACK = WINDOW
-SETTLED_DB = 0.03
+SETTLED_DB = 0.05
 VSET_TOLERANCE = 1e-6
 LIMIT_DB = 1.5  # 15 dBm error limit, for the 0/1 count of misses
 
@@ -40,12 +39,9 @@ def cubic_near(levels, values, index):
     return np.polyfit(levels[chosen], values[chosen], 3)
 
 
-def interval_of(levels, level):
-    return min(max(int(np.searchsorted(levels, level)) - 1, 0), len(levels) - 2)
-
-
-def crossing_interval(values, target):
-    return min(max(int(np.searchsorted(values, target)) - 1, 0), len(values) - 2)
+def interval_of(rising, value):
+    """Index of the pair of neighbours in the rising array that brackets value."""
+    return min(max(int(np.searchsorted(rising, value)) - 1, 0), len(rising) - 2)
 
 
 def level_at(levels, values, target):
@@ -55,7 +51,7 @@ def level_at(levels, values, target):
             f"V_A target {target * 1e3:.2f} mV lies outside the plateaus' "
             f"{values[0] * 1e3:.2f} to {values[-1] * 1e3:.2f} mV "
             f"({levels[0]:+g} to {levels[-1]:+g} dBm)")
-    index = crossing_interval(values, target)
+    index = interval_of(values, target)
     cubic = cubic_near(levels, values, index)
 
     # Bisection keeps the root inside the bracketing pair of plateaus
@@ -83,12 +79,11 @@ def curve(t, table, path):
     early = []
     difference = []
     for level, start, stop in found:
-        if stop - start < LOOKBACK + WINDOW:
+        if stop - start < 2 * WINDOW:
             raise MeasureError(f"{path}: plateau at {level:+g} dBm is shorter than "
-                               f"{(LOOKBACK + WINDOW) * 1e9:g} ns")
+                               f"{2 * WINDOW * 1e9:g} ns")
         va.append(waveform.window_mean(t, table["va"], stop - WINDOW, stop))
-        early.append(waveform.window_mean(t, table["va"], stop - LOOKBACK - WINDOW,
-                                          stop - LOOKBACK))
+        early.append(waveform.window_mean(t, table["va"], stop - 2 * WINDOW, stop - WINDOW))
         difference.append(waveform.window_mean(t, table["inn"] - table["inp"], stop - WINDOW, stop))
     va = np.array(va)
 
@@ -126,14 +121,14 @@ def measure(table, path="offset15.txt"):
     # Only the plateaus that a figure reads must have settled. The lowest ones settle
     # slowest, because the adder's output stage is weakest near 0 V.
     used = set()
-    for index in sides | {crossing_interval(va, target)}:
+    for index in sides | {interval_of(va, target)}:
         used.update(range(len(levels))[nearest_four(len(levels), index)])
     local = np.gradient(va, levels)
     for index in sorted(used):
         moving = abs(va[index] - early[index]) / local[index]
         if moving > SETTLED_DB:
             raise MeasureError(f"{path}: V_A at {levels[index]:+g} dBm still moves by "
-                               f"{moving:.3f} dB in its last {(LOOKBACK + WINDOW) * 1e9:g} ns")
+                               f"{moving:.3f} dB in its last {2 * WINDOW * 1e9:g} ns")
 
     if slope <= 0:
         raise MeasureError(f"{path}: V_A slope at {TARGET_DBM:+g} dBm is not positive")

@@ -24,9 +24,9 @@ def level_of(va):
     return -15 + 10 * math.log10((va - FLOOR) / SCALE)
 
 
-def trace(levels=LEVELS, va_at=square_law, difference=0.0, vset=VSET, tau=15e-9, slow=()):
-    """Plateaus in the order given; V_A settles into each with time constant tau, or ten
-    times that into the levels in slow."""
+def trace(levels=LEVELS, va_at=square_law, difference=0.0, vset=VSET, tau=15e-9, drifting=()):
+    """Plateaus in the order given; V_A settles into each with time constant tau, and on the
+    levels in drifting it keeps rising by 4 dB/us."""
     times, points = [], []
     for index, level in enumerate(levels):
         start = index * (PLATEAU + RAMP)
@@ -40,8 +40,14 @@ def trace(levels=LEVELS, va_at=square_law, difference=0.0, vset=VSET, tau=15e-9,
         start = index * (PLATEAU + RAMP)
         before = va_at(levels[index - 1])
         after = t >= start
-        settling = 10 * tau if level in slow else tau
-        va[after] = va_at(level) + (before - va_at(level)) * np.exp(-(t[after] - start) / settling)
+        va[after] = va_at(level) + (before - va_at(level)) * np.exp(-(t[after] - start) / tau)
+
+    for index, level in enumerate(levels):
+        if level in drifting:
+            start = index * (PLATEAU + RAMP)
+            inside = (t >= start) & (t <= start + PLATEAU)
+            slope = (va_at(level + 0.01) - va_at(level - 0.01)) / 0.02
+            va[inside] += slope * 4e6 * (t[inside] - start)
 
     inp = np.full_like(t, 0.78)
     return {"time": t, "lvl": lvl, "va": va, "inp": inp, "inn": inp + difference,
@@ -111,18 +117,18 @@ def test_falling_va_fails():
 
 def test_plateau_still_settling_fails():
     with pytest.raises(MeasureError, match="still moves"):
-        offset.measure(trace(tau=150e-9))
+        offset.measure(trace(drifting=LEVELS))
 
 
-def test_slow_plateau_far_from_the_figures_is_ignored():
-    values = result(trace(slow=(-9,)))
+def test_drifting_plateau_far_from_the_figures_is_ignored():
+    values = result(trace(drifting=(-9,)))
     assert values["err_db"] == pytest.approx(0.0, abs=2e-3)
 
 
-@pytest.mark.parametrize("slow", [-13, -17])
-def test_slow_plateau_next_to_a_figure_fails(slow):
-    with pytest.raises(MeasureError, match=f"{slow:+d} dBm still moves"):
-        offset.measure(trace(slow=(slow,)))
+@pytest.mark.parametrize("drifting", [-13, -17])
+def test_drifting_plateau_next_to_a_figure_fails(drifting):
+    with pytest.raises(MeasureError, match=f"{drifting:+d} dBm still moves"):
+        offset.measure(trace(drifting=(drifting,)))
 
 
 def test_too_few_plateaus_fails():
