@@ -10,11 +10,14 @@ JOBS ?= $(shell nproc)
 CROSSING_CORNERS ?= fast_low,slow_passive_bcs,fast_passive_wcs
 CROSSING_BENCHES ?= adder_ac integrator_ac pedestal_ac detstep drift loop15 loop29
 DRIFT_SAMPLES ?= 50
-LOOP15_SAMPLES ?= 10
+LOOP15_SAMPLES ?= 30
+LOOP_SAMPLES ?= 6
 OFFSET15_SAMPLES ?= 100
+MODEL_SAMPLES ?= 3
+CORNER_SAMPLES ?= 6
 BURST_CORNERS ?= tt,slow,fast
 
-.PHONY: all setup test loop23 vset datasheet layout model model-speed signoff ci clean crossings mismatch mismatch-drift mismatch-loop15 mismatch-offset15 bursts
+.PHONY: all setup test loop23 vset datasheet layout model model-speed signoff ci clean crossings mismatch $(MISMATCH_RUNS:%=mismatch-%) bursts
 
 all: loop23
 
@@ -66,16 +69,30 @@ crossings: setup layout
 	{ echo "CPU time of the shell and its children:"; times; } >> build/crossings.log; \
 	cat build/crossings.log; exit $$status
 
-mismatch: mismatch-drift mismatch-loop15 mismatch-offset15
+# Each run is one bench over fixed-seed samples at tt, except corners, which is loop15
+# at the slow and fast corners. The runs go one after the other, each on every core.
+MISMATCH_RUNS = drift loop15 loop23 loop29 offset15 model corners
+
+mismatch: $(MISMATCH_RUNS:%=mismatch-%)
 
 SAMPLES_drift = $(DRIFT_SAMPLES)
 SAMPLES_loop15 = $(LOOP15_SAMPLES)
+SAMPLES_loop23 = $(LOOP_SAMPLES)
+SAMPLES_loop29 = $(LOOP_SAMPLES)
 SAMPLES_offset15 = $(OFFSET15_SAMPLES)
+SAMPLES_model = $(MODEL_SAMPLES)
+SAMPLES_corners = $(CORNER_SAMPLES)
+BENCH_corners = loop15
+SWEEP_corners = sweeps/mismatch_corners.toml
+CORNER_corners = slow,fast
 
-mismatch-drift mismatch-loop15 mismatch-offset15: mismatch-%: setup layout
+$(MISMATCH_RUNS:%=mismatch-%): mismatch-%: setup layout model
 	mkdir -p build/mismatch
-	status=0; signoff sim sweeps/mismatch.toml $* --corner tt --samples $(SAMPLES_$*) \
-		-j $(JOBS) --out build/mismatch/$* > build/mismatch/$*.log 2>&1 || status=$$?; \
+	status=0; start=$$(date +%s); \
+	signoff sim $(or $(SWEEP_$*),sweeps/mismatch.toml) $(or $(BENCH_$*),$*) \
+		--corner $(or $(CORNER_$*),tt) --samples $(SAMPLES_$*) -j $(JOBS) \
+		--out build/mismatch/$* > build/mismatch/$*.log 2>&1 || status=$$?; \
+	echo "Wall time: $$(( $$(date +%s) - start )) s" >> build/mismatch/$*.log; \
 	{ echo "CPU time of the shell and its children:"; times; } >> build/mismatch/$*.log; \
 	cat build/mismatch/$*.log; exit $$status
 

@@ -12,7 +12,10 @@ benches on commit eedd9db (schematic), listed in the design notes. Case 10 came 
 same sign-off runs, and its figures from drift runs on commit bfdb7c6 (schematic). Cases 11
 to 14 come from the review of the plan for drawing the detector core, made before it was
 drawn, and cases 15 to 19 from the review of the plan for the envelope model, its bursts and
-the datasheet, made before the model was written.
+the datasheet, made before the model was written. Cases 20 to 26 come from the review of
+the plan to make the 15 dBm loop hold its target under mismatch, made before any device was
+resized. Their figures are from the mismatch notes (offset bench and loop15 at tt, schematic
+and extracted core as named there).
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +166,58 @@ the datasheet, made before the model was written.
        `make datasheet`.
      - The model rows at the slow and fast corners, and the datasheet's detector transfer and
        drift curves.
+   * - 20. The DC offset budget at zero RF (15 mV sigma at V_A) explains only about half of
+       the loop's spread at 15 dBm (about 25 mV rms read back through the detector curve),
+       because at zero RF the adder sits 15 to 19 mV above its output floor.
+     - high
+     - The offset bench holds RF on plateaus from -21 to -9 dBm with TXEN low and reads
+       V_A where the loop holds it. Nothing was resized until it agreed with loop15 sample
+       by sample: within 0.009 dB in all ten samples, every one of them settled.
+     - The offset bench's rows offset_err_15dbm_sigma and offset_err_15dbm_mismatch in CI
+       (10 samples at tt), and its comparison with loop15 in the mismatch notes.
+   * - 21. The goal in millivolts is smaller than first assumed. The local slope at 15 dBm is
+       about 16 mV/dB, not 19, so sigma 0.4 dB is about 6.5 mV at V_A, and with four HBT
+       units a side and op-amps at four times their area the budget still reaches 10.7 mV.
+     - medium
+     - The budget was measured one source at a time on the offset bench and each source
+       given an allowance before sizing: twelve HBT units a side, one VB follower for both
+       arrays, 8/8 um sink units, and op-amp input devices sized for 0.4 mV.
+     - The budget and allowance tables of the mismatch notes, and the 100-sample offset
+       bench run of `make mismatch`.
+   * - 22. The kit draws each instance's mismatch as the netlist expands, so a bench with
+       fewer blocks, or another order, gives the same seed other devices, and a comparison
+       with loop15 would miss by about 0.23 dB sigma with both benches right.
+     - medium
+     - The DUT lines live in one include file, which loop15 and the offset bench share, and
+       the offset bench differs from loop15 only in the parts after the DUT (RF source in
+       place of the PA, and the V_APC load). Sample 3's operating point matched between the
+       two decks within 60 pV on every inner node.
+     - The sample-by-sample comparison in the mismatch notes.
+   * - 23. A fixed-slope dB conversion reads a +20.5 mV offset as 1.08 dB, which the loop
+       turns into -1.50 dB, and so passes samples up to +28.5 mV that fail the loop.
+     - medium
+     - The figure is the RF level at which the sample's own V_A equals VSET15 plus the
+       integrator op-amp's input difference, interpolated between its own plateaus, less
+       -15 dBm. A target outside the plateaus fails the bench.
+     - measure.offset and its tests.
+   * - 24. Running every unit at the old current density would take the sinks and followers
+       to n times 78 uA and r_e to 108 ohm, and one density on both sides makes phi ln N zero.
+     - low
+     - The arrays run 30/12 and 48/12 uA a unit, N = 8/5 is set by sink fingers, and the
+       replica stays at 30 uA, so the emitters rise by phi ln 12 (about 64 mV), which the
+       sinks take as headroom.
+     - vce_peak, drift_0dbm, drift_m15dbm and the detector step at every corner.
+   * - 25. The envelope model has no integrator offset, so fitted to one mismatch sample it
+       settles where the nominal part does, and its agreement and settling drift apart
+       (0.148 dB and 0.63 us in one sample).
+     - medium
+     - The model takes the op-amp's offset as a parameter, read from the V_APC path block
+       run of the same corner and sample while the op-amp is closed through the pedestal
+       replica, and the loop settles where V_A equals the set point plus it.
+     - The model bench over three mismatch samples at tt in `make mismatch`, and a test of
+       the model's closed loop with an offset of either sign.
+   * - 26. pa_chain and pa_envelope each carried the PA curve and its load, so an edit to one
+       could leave the model's PA different from the transistors' PA.
+     - low
+     - One subcircuit with one set of parameters serves both, with the values unchanged.
+     - The loop rows and the model rows, which both run through it.
