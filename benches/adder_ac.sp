@@ -23,7 +23,7 @@ xcore rfin vb er ef ap an va 0 detector_core
 xadd ap an va_o vbp vdd 0 opamp
 vinj va_o va dc 0 ac 1
 xlf va vset txen ip in io vbn vbp txh txl vdd 0 loopfilter
-xint ip in io vbp vdd 0 opamp
+xint ip in io vbp vdd 0 integrator_opamp
 xbuf io vapc txh txl vbn vdd 0 apc_buffer
 
 * V_APC LOAD

@@ -22,7 +22,7 @@ xbias ibias vbn vbp vb er ef vdd 0 bias
 xcore rfin vb er ef ap an va 0 detector_core
 xadd ap an va vbp vdd 0 opamp
 xlf va vset txen ip in io vbn vbp txh txl vdd 0 loopfilter
-xint ip in io_o vbp vdd 0 opamp
+xint ip in io_o vbp vdd 0 integrator_opamp
 vinj io_o io dc 0 ac 1
 xbuf io vapc txh txl vbn vdd 0 apc_buffer
 

@@ -5,7 +5,7 @@ xbias ibias vbn vbp vb er ef vdd vss bias
 xcore rfin vb er ef ap an va vss detector_core
 xadd ap an va vbp vdd vss opamp
 xlf va vset txen ip in io vbn vbp txh txl vdd vss loopfilter
-xint ip in io vbp vdd vss opamp
+xint ip in io vbp vdd vss integrator_opamp
 xbuf io vapc txh txl vbn vdd vss apc_buffer
 
 * ESTIMATED WIRE LOADS

@@ -295,3 +295,23 @@ corners, the step bench and the mismatch runs were not run on this netlist.
 | follower gate below VDD | 1.461 V | 0.522 V |
 | supply current | 0.568 mA | 0.606 mA |
 | peak HBT V_CE (the replica) | 0.758 V | 0.835 V |
+
+## Set-point kick at the TXEN edge
+
+With the adder's large input pair in the integrator as well, the model bench stopped at the
+slow corner: the follower fit missed the V_APC path run by 17.5 mV just after the TXEN edge
+(`signoff sim signoff/sispac.toml model --corner slow --samples 0` on commit a83ad98,
+extracted core). With TXEN low both op-amp inputs sit on the 0.80 V pedestal, and at the edge
+their gate charge is shared with C_set and with the summing plate of C_int. In the path run
+the (+) input jumped from 0.816 V to 0.464 V against a set point of 0.40 V, so about 15% of the
+difference was left on V_P, relaxing through R_set with about 0.8 us, and the gate jumped by
+50 mV. At 15 dBm that puts about 0.1 V on V_P, the set point of a 17 to 18 dBm target, a
+disturbance that the envelope model, with V_P following VSET alone, does not carry.
+
+The integrator's offset enters V_A one to one, so it needs no large pair. It now has its own
+cell, integrator_opamp, the op-amp as it was before the offset sizing (40u/1u pair and
+mirror, 1.35 pF and 3 kohm). By the offset budget of the mismatch notes it adds about 2.2 mV
+at V_A (0.14 dB at 15 dBm) against 0.4 mV for the large pair, and the adder op-amp keeps the
+large pair. The integrator and pedestal loop margins are back to 97.2 and 88.0 deg at
+typical, 102.1 and 91.6 deg at slow and 93.1 and 84.6 deg at fast (`signoff sim` of
+integrator_ac and pedestal_ac on the changed tree, extracted core).
