@@ -68,4 +68,10 @@ XR_gr3 gr2 gr3 vss rppd w=2u l=309.1u b=0
 XR_gr4 gr3 gr4 vss rppd w=2u l=309.1u b=0
 XR_gr5 gr4 va vss rppd w=2u l=309.1u b=0
 
+* FEEDBACK LEAD
+* The adder op-amp's large input pair puts about 1.4 pF on inn, a pole near 3 MHz in the
+* feedback path, which left V_A 8 mV high and drooping 0.4 us after a 2 dB step. C_f
+* across R_fb cancels it (R_fb C_f = R_in' C_in). Top plate on inn, bottom plate on va.
+XC_f inn va cap_cmim w=13.5u l=13.5u ; 0.27 pF
+
 .ends detector_core

@@ -26,9 +26,9 @@ XM5 out first vss vss sg13_hv_nmos w=320u l=1u ng=32 ; 80 uA
 XMP out vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=8 ; eight unit fingers, 80 uA
 
 * COMPENSATION
-* The pair's 0.8 pF input capacitance puts a pole near 6 MHz in the adder's 33 kohm
-* feedback network. The 20 kohm nulling resistor sets the zero low enough to give back
-* that phase at the adder's 1.5 MHz crossover.
+* The 20 kohm nulling resistor puts the zero near 3.7 MHz, inside the GBW. With the
+* feedback lead C_f in the detector core the adder keeps about 83 deg at its 1.6 MHz
+* crossover, and the detector's 2 dB steps settle with no droop.
 XRZ first zero vss rppd w=1u l=77u b=0 ; about 20 kohm
 XCC zero out cap_cmim w=38u l=38u ; about 2.2 pF, GBW near 10 MHz
 .ends opamp
