@@ -28,7 +28,7 @@ XMP out vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=8 ; eight unit fingers, 80 uA
 * COMPENSATION
 * The 20 kohm nulling resistor puts the zero near 3.7 MHz, inside the GBW. With the
 * feedback lead C_f in the detector core the adder keeps about 83 deg at its 1.6 MHz
-* crossover, and the detector's 2 dB steps settle with no droop.
+* crossover, and a 2 dB detector step is within about 2 mV of its end 0.4 us later.
 XRZ first zero vss rppd w=1u l=77u b=0 ; about 20 kohm
 XCC zero out cap_cmim w=38u l=38u ; about 2.2 pF, GBW near 10 MHz
 .ends opamp
