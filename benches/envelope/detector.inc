@@ -1,6 +1,7 @@
 * DETECTOR BLOCK RUN
 * Bias, detector core and adder, loaded by the integrator input, with RF plateaus
-* from -28 to 0 dBm at RFIN. Every step is upward, so each 0.4 us plateau settles.
+* from -28 to 0 dBm at RFIN. Every step is upward. The plateaus are 0.6 us, because the adder
+* with its large input pair takes up to 0.12 us a time constant at the slow corner.
 
 * SUPPLY AND BIAS CURRENT
 vdd vdd 0 {vdd}
@@ -18,11 +19,10 @@ vsum vsum 0 0.5
 cwire va 0 0.5p
 
 * RF LEVEL IN DBM
-vlvl lvl 0 pwl(0 -28 1.00u -28 1.01u -26 1.40u -26 1.41u -24 1.80u -24
-+ 1.81u -22 2.20u -22 2.21u -20 2.60u -20 2.61u -18 3.00u -18 3.01u -16 3.40u -16
-+ 3.41u -15 3.80u -15 3.81u -14 4.20u -14 4.21u -12 4.60u -12 4.61u -10 5.00u -10
-+ 5.01u -8 5.40u -8 5.41u -7 5.80u -7 5.81u -6 6.20u -6 6.21u -4 6.60u -4
-+ 6.61u -2 7.00u -2 7.01u -1 7.40u -1 7.41u 0 7.80u 0)
+vlvl lvl 0 pwl(0 -28 1u -28 1.01u -26 1.6u -26 1.61u -24 2.2u -24 2.21u -22 2.8u -22
++ 2.81u -20 3.4u -20 3.41u -18 4u -18 4.01u -16 4.6u -16 4.61u -15 5.2u -15 5.21u -14
++ 5.8u -14 5.81u -12 6.4u -12 6.41u -10 7u -10 7.01u -8 7.6u -8 7.61u -7 8.2u -7
++ 8.21u -6 8.8u -6 8.81u -4 9.4u -4 9.41u -2 10u -2 10.01u -1 10.6u -1 10.61u 0 11.2u 0)
 xrf lvl rfin rf_source
 
 .options method=gear reltol=1e-3
@@ -32,7 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(va) v(lvl)
-tran 50p 7.8u 0 50p
+tran 50p 11.2u 0 50p
 let va = v(va)
 let lvl = v(lvl)
 wrdata detector.txt va lvl
