@@ -84,6 +84,7 @@ rhigh = layout.create_cell("rhigh", "SG13_dev", {"w": "2u", "l": "28.6u", "b": 0
 cmim_hold = layout.create_cell("cmim", "SG13_dev", {"w": "58u", "l": "58u"})
 cmim_decouple = layout.create_cell("cmim", "SG13_dev", {"w": "60u", "l": "60u"})
 cmim_input = layout.create_cell("cmim", "SG13_dev", {"w": "50u", "l": "50u"})
+cmim_lead = layout.create_cell("cmim", "SG13_dev", {"w": "13.5u", "l": "13.5u"})
 ptap = layout.create_cell("ptap1", "SG13_dev", {})
 
 
@@ -176,19 +177,21 @@ for x in range(-150, 151, 50):
 
 # CAPACITORS
 # Row 1: C_b1, C_hd | C_hr, C_b2, mirrored about x = 0 with R_f between the
-# hold pair. Row 2: C_in on the RFIN side left of the HBT array, C_b3 on the
-# right. Coordinates are the lower left corners of the MIM.
+# hold pair, and C_b2 raised to leave room for C_f under it. Row 2: C_in on
+# the RFIN side left of the HBT array, C_b3 on the right. Coordinates are the
+# lower left corners of the MIM.
 
 ROW1, ROW2 = 52.0, 122.0
 place(cmim_decouple, -154.0, ROW1)   # C_b1
 place(cmim_hold, -82.0, ROW1)        # C_hd
 place(cmim_hold, 24.0, ROW1)         # C_hr
-place(cmim_decouple, 94.0, ROW1)     # C_b2
+place(cmim_decouple, 94.0, ROW1 + 8.0)  # C_b2
 place(cmim_input, -90.0, ROW2)       # C_in
 place(cmim_decouple, 94.0, ROW2)     # C_b3
 
 # bottom plates on VSS: row 1 joined on Metal5, C_b3 down to C_b2
-rect("Metal5", -154.6, ROW1 - 0.6, 154.6, ROW1 + 2.0)
+rect("Metal5", -154.6, ROW1 - 0.6, 99.0, ROW1 + 2.0)
+rect("Metal5", 96.0, ROW1, 99.0, ROW1 + 8.0)
 rect("Metal5", 96.0, ROW1 + 60.0, 99.0, ROW2)
 rect("Metal5", -160.0, 48.0, -152.0, ROW1)
 via(VSS_LEFT, 48.5, "Metal2", "Metal5")
@@ -362,6 +365,31 @@ vwire("TopMetal1", 0.0, VB_BUS_Y, VB_TRACK_Y, 3.0)
 hwire("TopMetal1", -124.0, 124.0, VB_TRACK_Y, 3.0)
 vwire("TopMetal1", -124.0, ROW1 + 59.0, VB_TRACK_Y, 3.0)
 rect("TopMetal1", 119.0, ROW1 + 59.0, 129.0, ROW2 + 1.0)
+
+
+# FEEDBACK LEAD
+# C_f sits just above the right end of the adder, where inn leaves the array,
+# so the op-amp's high-impedance input gains only a short riser. va is driven
+# and can take the long run from the left end to the bottom plate.
+
+CF_X, CF_Y = 145.5, 43.6
+place(cmim_lead, CF_X, CF_Y)
+
+# inn from the gr1 end of its jump up to the top plate
+INN_TURN_Y = 42.0
+via(R_RIGHT, row_y("gr1"), "Metal2", "Metal3")
+vwire("Metal3", R_RIGHT, row_y("gr1"), INN_TURN_Y)
+via(R_RIGHT, INN_TURN_Y, "Metal3", "TopMetal1")
+vwire("TopMetal1", R_RIGHT, INN_TURN_Y, CF_Y + 2.0, 1.64)
+
+# va across on Metal2 between the adder and row 1, below the Metal4 tracks of
+# vdet and vref rather than beside them
+VA_Y = 50.0
+vwire("Metal3", VA_X, row_y("gr5"), VA_Y)
+via(VA_X, VA_Y, "Metal2", "Metal3")
+hwire("Metal2", VA_X, CF_X - 1.5, VA_Y)
+via(CF_X - 1.5, VA_Y, "Metal2", "Metal5")
+hwire("Metal5", CF_X - 1.5, CF_X, VA_Y)
 
 
 # PORTS
