@@ -145,7 +145,8 @@ b9e572c) and its figures at the three corners are in the burst record (doc/burst
 
 ![Detector core layout](detector_core_layout.png)
 
-The drawn detector core, 61,423 um2, from layout/detector_core.py.
+The drawn detector core, 61,423 um2, built by `make layout` and drawn by layout/render_png.py
+on commit bb4b87a. C_f is the small MIM above the right end of the adder rows.
 
 ## Envelope model
 

@@ -183,9 +183,18 @@ for the new core (commit 03e6d2a), and VSET at 15 dBm fell from 0.138 to 0.126 V
   four R_f units sit in one row as d r r d between two rhigh dummies. The extracted er now
   carries 61 fF (43 fF to VSS, 9 fF to VB, 4.5 fF to ef, 3 fF to RFIN) against 33 fF for the
   single pair, and ef carries 31 fF. By the C_in divider at 1.8 GHz the extra load on er
-  costs about 0.06 dB of detector input. The block passed DRC and LVS (46 devices, 8 ports)
-  on 61,423 um2 with `signoff run signoff/detector_core.toml --only drc,lvs` on commit
-  d163ea2. The loop rows and the VSET table have not been run on it yet.
+  costs about 0.06 dB of detector input.
+- C_f (13.5 um square) is placed just above the right end of the adder rows, where inn leaves
+  the array, and C_b2 was raised by 8 um to make room for it. inn gains a 29 um Metal3 riser
+  from the gr1 end of its jump and a 2 um TopMetal1 strap to the top plate. va, which is
+  driven, takes the long run of about 320 um from its exit at the left end to the bottom
+  plate, on Metal2 between the adder and row 1. `signoff extract signoff/detector_core.toml
+  detector_core` gives 8.8 fF of wiring capacitance on inn, against 2.5 fF for the script of
+  commit 0d8f162 (no C_f, matched against the schematic without it). Of the 8.8 fF, 5.8 fF
+  go to VSS, 1.0 fF to va in parallel with C_f and 0.7 fF to the gr nodes under the riser.
+  The block passed DRC and LVS (47 devices, 8 ports) on 61,423 um2 with
+  `signoff run signoff/detector_core.toml --only drc,lvs` on commit bb4b87a. The core_step
+  row, the loop rows and the VSET table have not been run on it yet.
 - The GDS changed from build to build through its timestamp. It is written without
   timestamps, so the same script gives the same file.
 - On the extracted core, loop29 at the slow corner read 0.07 dB above the schematic while the
