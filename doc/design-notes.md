@@ -324,3 +324,28 @@ at V_A (0.14 dB at 15 dBm) against 0.4 mV for the large pair, and the adder op-a
 large pair. The integrator and pedestal loop margins are back to 97.2 and 88.0 deg at
 typical, 102.1 and 91.6 deg at slow and 93.1 and 84.6 deg at fast (`signoff sim` of
 integrator_ac and pedestal_ac on the changed tree, extracted core).
+
+## Adder settling with the large input pair
+
+After the offset sizing, the envelope bench stopped at the fast corner: the detector fit
+missed a plateau by 5.01 mV against its 5 mV bound (`signoff sim signoff/sispac.toml envelope
+--corner fast --samples 0` on commit 6fdcd90, extracted core), against about 1 mV before. The
+misses alternated in sign between the plateaus after 1 dB and 2 dB steps. In a run of the
+upper steps alone V_A overshot each 2 dB step and then drooped, still 8.7 mV above its final
+value 0.39 us after the step. The adder op-amp's 1.4 pF input capacitance on inn, with the
+33 kohm of R_in' and R_fb, puts a pole near 3 MHz in the adder's feedback path, and the 20 kohm
+nulling resistor's low zero, which gave back the phase margin, leaves a slow doublet.
+
+A feedback lead capacitor C_f of 0.27 pF across R_fb (R_fb C_f = R_in' C_in) cancels that
+pole. The adder's phase margin rose from 57 to 83 deg at typical (89 deg at slow, 78 deg at
+fast), and the step from -2 to -1 dBm came within 2 mV of its end value 0.39 us after the step
+with no droop (schematic runs of the upper steps at fast, ngspice under `signoff sim`, decks not
+kept). C_f is drawn in the detector core, above the right end of the adder rows. The detector
+step is slower, 0.27 us at slow against 0.18 us, and at the slow corner the adder's response
+to a 2 dB step still rose by 12 mV in its last 50 ns of a 0.4 us plateau, a time constant of
+about 0.12 us. The detector block run of the envelope bench therefore holds each plateau for
+0.6 us, and its fit then missed by 0.78 mV at the slow corner (`signoff sim
+signoff/sispac.toml envelope --corner slow --schematic --samples 0` on commit 4b4e29e). The
+drift bench and the detector sweep keep their 0.4 us plateaus. At the slow corner that leaves
+under 4% of a 1 dB step unsettled at the end of a plateau, an estimated 0.04 dB at -15 and at
+0 dBm, which was not simulated with longer plateaus.
