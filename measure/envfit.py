@@ -65,18 +65,10 @@ def solve(what, miss, limit, residual, start, **options):
 
 def plateaus(table, path="detector run"):
     """(level, mean V_A over the plateau's last 0.1 us, time the level was reached)."""
-    t, va, lvl = table["time"], table["va"], table["lvl"]
-    found = []
-    start = 0
-    for index in range(1, len(t) + 1):
-        if index < len(t) and abs(lvl[index] - lvl[start]) <= LEVEL_TOLERANCE:
-            continue
-        stop = index - 1
-        if t[stop] - t[start] >= MIN_PLATEAU:
-            level = float(np.mean(lvl[start:stop + 1]))
-            mean = waveform.window_mean(t, va, t[stop] - MEAN_WINDOW, t[stop])
-            found.append((level, mean, t[start]))
-        start = index
+    t, va = table["time"], table["va"]
+    found = [(level, waveform.window_mean(t, va, stop - MEAN_WINDOW, stop), start)
+             for level, start, stop in waveform.steady_runs(t, table["lvl"], LEVEL_TOLERANCE,
+                                                            MIN_PLATEAU)]
     if len(found) < MIN_LEVELS:
         raise MeasureError(f"{path}: {len(found)} RF plateaus of at least "
                            f"{MIN_PLATEAU * 1e6:g} us, need {MIN_LEVELS}")

@@ -16,16 +16,7 @@ LIMIT_DB = 1.5  # 15 dBm error limit, for the 0/1 count of misses
 
 def plateaus(t, lvl):
     """(level, start, stop) of every unbroken run of lvl at one value, in time order."""
-    found = []
-    first = 0
-    for index in range(1, len(lvl) + 1):
-        if index < len(lvl) and abs(lvl[index] - lvl[first]) <= LEVEL_TOLERANCE:
-            continue
-        last = index - 1
-        if t[last] - t[first] >= MIN_PLATEAU:
-            found.append((float(np.mean(lvl[first:index])), t[first], t[last]))
-        first = index
-    return found
+    return waveform.steady_runs(t, lvl, LEVEL_TOLERANCE, MIN_PLATEAU)
 
 
 def nearest_four(count, index):

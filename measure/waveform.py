@@ -65,3 +65,18 @@ def crossings(t, y, level, direction):
     index = np.nonzero(hit)[0]
     share = y[index] / (y[index] - y[index + 1])
     return t[index] + share * (t[index + 1] - t[index])
+
+
+def steady_runs(t, y, tolerance, min_length):
+    """(value, start, stop) of every unbroken run of y within tolerance of its first sample
+    and at least min_length long, in time order."""
+    found = []
+    first = 0
+    for index in range(1, len(y) + 1):
+        if index < len(y) and abs(y[index] - y[first]) <= tolerance:
+            continue
+        last = index - 1
+        if t[last] - t[first] >= min_length:
+            found.append((float(np.mean(y[first:index])), t[first], t[last]))
+        first = index
+    return found

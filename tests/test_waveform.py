@@ -40,3 +40,13 @@ def test_dbm_of_an_envelope():
     # 1 V peak into 50 ohm is 10 mW.
     assert waveform.envelope_dbm([1.0])[0] == pytest.approx(10.0)
     assert waveform.envelope_dbm([math.sqrt(10)])[0] == pytest.approx(20.0)
+
+
+def test_steady_runs_finds_each_level_and_drops_short_ones():
+    t = np.arange(0, 10e-6, 0.1e-6)
+    y = np.where(t < 3e-6, -20.0, np.where(t < 3.25e-6, -18.0, np.where(t < 7e-6, -16.0, -14.0)))
+    runs = waveform.steady_runs(t, y, 1e-3, 0.5e-6)
+    assert [round(level, 6) for level, _, _ in runs] == [-20.0, -16.0, -14.0]
+    assert runs[1][1] == pytest.approx(3.3e-6)
+    assert runs[1][2] == pytest.approx(6.9e-6)
+    assert waveform.steady_runs(t, y, 1e-3, 20e-6) == []
