@@ -2,33 +2,36 @@
 
 SISPAC is a transmit power-control loop IP for a DCS/PCS handset transceiver on IHP SG13G2.
 It holds an external PA within 1 dB of its target from 15 to 29 dBm, from a 3.0 to 3.6 V
-supply and over -40 to 85 C. The detector is a grounded-base npn13G2 rectifier at 30 uA beside
-a matched npn13G2 reference junction at 1.6 times that current, so V_BE and its process
-spread cancel and the PTAT term phi ln N offsets the rectifier's temperature coefficient
-(M. Koort, "Transmitter Power Control in Wireless Communication Systems", section IV.1.2
-"Rectifier formulas" and section IV.2 "Thermal compensation schemes"). An rppd difference
-adder with a gain of 4 amplifies the difference, an error integrator compares it with VSET,
-and an NMOS source follower drives the PA's V_APC input. The hold resistors R_f are rhigh, so
-the adder gain rises by about 490 ppm/K and cancels the fall of the rectified term at high
-input, where phi ln N alone is too small.
+supply and over -40 to 85 C. The detector is a grounded-base rectifier of twelve npn13G2 units
+at 30 uA in all, beside a matched reference of twelve units at 1.6 times that current, so V_BE
+and its process spread cancel and the PTAT term phi ln N offsets the rectifier's temperature
+coefficient (M. Koort, "Transmitter Power Control in Wireless Communication Systems", section
+IV.1.2 "Rectifier formulas" and section IV.2 "Thermal compensation schemes"). The units are
+separate instances in a common-centroid array, because the kit draws the V_BE spread once per
+instance, and one VB follower drives both arrays. An rppd difference adder with a gain of 4
+amplifies the difference, an error integrator compares it with VSET, and an NMOS source
+follower drives the PA's V_APC input. The hold resistors R_f are rhigh, so the adder gain rises
+by about 490 ppm/K and cancels the fall of the rectified term at high input, where phi ln N
+alone is too small.
 
 ```
 RFIN --C_in--> Q_rect emitter --R_f--+--> V_DET --+
-               (B = C = VB, 30 uA)   C_hold       |  adder, G = 4      integrator          follower
+               (12 units, 30 uA)     C_hold       |  adder, G = 4      integrator          follower
                                                   +--> V_A ---R_int--> (-) opamp --> gate --> VAPC
                Q_ref emitter --R_f--+--> V_REF --+  VSET --R_set--+--> (+)  C_int         10k || 20p
-               (B = C = VB, 48 uA)  C_hold                 C_set
+               (12 units, 48 uA)    C_hold                 C_set
 ```
 
-The detector core (both HBTs, C_in, the VB decoupling, R_f, C_hold and the adder resistors)
-is drawn by layout/detector_core.py and simulated from its extracted netlist in every row.
+The detector core (both HBT arrays, C_in, the VB decoupling, R_f, C_hold, the adder resistors
+and the adder's feedback lead capacitor) is drawn by layout/detector_core.py and simulated from
+its extracted netlist in every row. Every base and collector sits on VB (B = C).
 
 ![Detector core layout](doc/detector_core_layout.png)
 
 The envelope model (model/sispac_env.va, Verilog-A compiled by OpenVAF) is the loop written as
 its equations: the rectifier formula plus G phi ln N with phi from the run's temperature, three
-detector poles, the integrator as a ddt node that returns to the pedestal while TXEN is low, and
-the follower's transfer. Its parameters are fitted at each corner to two block runs of the
+detector poles, the integrator as a ddt node that returns to the pedestal while TXEN is low and
+settles where V_A equals VSET plus the integrator op-amp's offset, and the follower's transfer. Its parameters are fitted at each corner to two block runs of the
 transistors (measure/envfit.py), and it runs without the RF carrier, so it can afford the 577 us
 GSM bursts (doc/bursts.md). The design notes give its equations and the failures met while
 fitting it.
@@ -145,7 +148,7 @@ Other targets, outside CI:
 | `make vset` | regenerates the VSET table from the typical detector sweep (sweeps/datasheet.toml) |
 | `make datasheet` | runs the detector sweep at -40, 27 and 85 C and the model's transfer at typical, and draws the datasheet's PNGs into doc/, with the loop curves from the sign-off run in SIGNOFF_RUN |
 | `make crossings` | each block's shortest bench at the three crossings of sweeps/crossings.toml |
-| `make mismatch` | drift with 50 samples and loop15 with 10, at typical (sweeps/mismatch.toml) |
+| `make -k mismatch` | loop15 with 30 samples, loop23 and loop29 with 6, the offset bench with 100, the model bench with 3 and drift with 50, at typical (sweeps/mismatch.toml), and loop15 with 6 at the slow and fast corners (sweeps/mismatch_corners.toml); -k keeps going past a run with a miss |
 
 Tools needed: ngspice 45 with the kit's OSDI models, OpenVAF, the ihp-sg13g2 kit under PDK_ROOT,
 Python 3.11 with the packages in requirements.txt, KLayout's Python module (PYTHON_EXE, else
@@ -156,7 +159,7 @@ sign-off command, which runs the benches at the corners and judges the rows.
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the top cell sispac |
+| cells/ | one SPICE subcircuit a block (the adder op-amp and the integrator op-amp are separate cells), and the top cell sispac |
 | benches/ | ngspice testbenches, with the bench PA, coupler and RF source in benches/lib |
 | model/ | the envelope model in Verilog-A |
 | measure/ | the benches' post scripts and the model's fit and command benches (Python, numpy, scipy) |
