@@ -53,74 +53,70 @@ corner and sample. The datasheet is doc/datasheet.md.
 
 ## Results
 
-The figures below are from the CI run of commit b76e606 on a clean clone with an empty HOME
-(`bash .ci/run`, 1021 s of wall time and 117 CPU minutes on 8 cores). Both configurations
-ended in SIGNOFF PASS. Every transistor row simulates the detector core from its extracted
-layout, with the bias, op-amps, loop filter and follower as schematics. The model rows come
-from the envelope model fitted at each corner to block runs of the same netlists. The
-sign-off table reads "met on the schematic" for every row, also where the extracted core is
-simulated, because the other blocks in the same run are schematics. Typical is tt, 3.3 V,
-27 C; slow is ss, 3.0 V, -40 C with wcs resistors, capacitors and HBTs; fast is ff, 3.6 V,
-85 C with bcs. The worst value is the one nearest its limit over the three corners, and over
-ten mismatch samples where the row has them. The margin is the distance from the worst value
-to the limit.
+The figures below are from the CI run of commit 4d0a062 on a clean clone with an empty HOME
+(`bash .ci/run`, 3383 s of wall time and 260 CPU minutes on 8 cores, beside a loop15
+mismatch run on the same cores). The detector core configuration ended in SIGNOFF PASS. The
+loop configuration ended in SIGNOFF FAIL with 29 of its 30 items met: the offset bench's two
+rows gave no value, because its plateaus of 0.3 us did not settle within its own 0.05 dB check
+once the adder had its feedback lead. Commit 6fdd593 holds each plateau for 0.5 us, and the
+bench then read sigma 0.343 dB and a worst sample of -0.835 dB over its ten CI samples
+(`signoff sim signoff/sispac.toml offset15 --corner tt --samples 10`, extracted core). The
+whole CI was started again on that commit, and its result is not in these docs.
 
-| row | limit | typical | worst | where | margin |
+Every transistor row simulates the detector core from its extracted layout, with the bias,
+op-amps, loop filter and follower as schematics, which is why the sign-off table reads "met on
+the schematic". Typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with wcs resistors,
+capacitors and HBTs; fast is ff, 3.6 V, 85 C with bcs. The worst value is the one nearest its
+limit over the three corners, and over ten mismatch samples where the row has them. The
+margin column gives the single-pair core of the CI run of commit b76e606 first and the arrayed
+core second.
+
+| row | limit | typical | worst | where | margin, single pair / arrays |
 |---|---|---|---|---|---|
-| PA output error at 15 dBm | +-1.5 dB | +0.005 dB | -0.371 dB | fast | 1.13 dB |
-| PA output error at 23 dBm | +-1.0 dB | +0.007 dB | +0.146 dB | slow | 0.85 dB |
-| PA output error at 29 dBm | +-1.0 dB | +0.002 dB | +0.245 dB | slow | 0.76 dB |
-| settling from TXEN, 15 dBm | 10 us | 3.49 us | 4.32 us | fast | 5.68 us |
-| settling from TXEN, 23 dBm | 10 us | 1.35 us | 1.39 us | slow | 8.61 us |
-| settling from TXEN, 29 dBm | 10 us | 0.87 us | 0.95 us | slow | 9.05 us |
-| excursion above target, 15 / 23 / 29 dBm | 1 dB | 0.005 / 0.007 / 0.003 dB | 0.269 / 0.146 / 0.245 dB | slow | 0.73 dB |
-| overshoot of a 1 dB step at 25 dBm | 20% | 0.004% | 0.011% | slow | 20% |
-| adder phase margin, lowest of V_A 0.14, 0.40, 0.88 V | 45 deg | 66.1 deg | 64.2 deg | slow | 19.2 deg |
-| integrator phase margin, lowest of V_APC 0.80, 1.10, 1.45 V | 45 deg | 97.2 deg | 93.1 deg | fast | 48.1 deg |
-| supply current at 29 dBm | 1.6 mA | 0.608 mA | | typical only | 0.99 mA |
-| peak HBT V_CE | 1.2 V | 0.820 V | 0.888 V | slow | 0.31 V |
-| detector drift at 0 dBm | +-0.5 dB | -0.020 dB | -0.050 dB | slow | 0.45 dB |
-| detector drift at 0 dBm, mismatch | +-0.5 dB | | -0.067 dB | sample 10 | 0.43 dB |
-| detector drift at -15 dBm | +-1.5 dB | +0.131 dB | +0.166 dB | slow | 1.33 dB |
-| detector drift at -15 dBm, mismatch | +-1.5 dB | | +0.454 dB | sample 10 | 1.05 dB |
-| detector 15 dB step, 10 to 90% | 1 us | 0.150 us | 0.169 us | slow | 0.83 us |
-| model against transistors, settled output at 15, 23 and 29 dBm | 0.3 dB | 0.042 dB | 0.042 dB | tt | 0.26 dB |
+| PA output error at 15 dBm | +-1.5 dB | -0.118 dB | -0.464 dB | fast | 1.13 / 1.04 dB |
+| PA output error at 23 dBm | +-1.0 dB | -0.096 dB | -0.190 dB | fast | 0.85 / 0.81 dB |
+| PA output error at 29 dBm | +-1.0 dB | | -0.277 dB | fast | 0.76 / 0.72 dB |
+| settling from TXEN, 15 dBm | 10 us | 3.37 us | 4.18 us | fast | 5.68 / 5.82 us |
+| settling from TXEN, 23 dBm | 10 us | 1.23 us | 1.28 us | slow | 8.61 / 8.72 us |
+| settling from TXEN, 29 dBm | 10 us | 0.76 us | 0.84 us | slow | 9.05 / 9.16 us |
+| excursion above target, 15 / 23 / 29 dBm | 1 dB | | 0.081 / 0.009 / 0.125 dB | slow | 0.73 / 0.88 dB |
+| overshoot of a 1 dB step at 25 dBm | 20% | 1.96% | 5.06% | fast | 20 / 14.9% |
+| adder phase margin | 45 deg | 82.7 deg | 78.1 deg | fast | 19.2 / 33.1 deg |
+| integrator phase margin | 45 deg | 97.2 deg | 93.1 deg | fast | 48.1 / 48.1 deg |
+| supply current at 29 dBm | 1.6 mA | 0.608 mA | | typical only | 0.99 / 0.99 mA |
+| peak HBT V_CE | 1.2 V | | 0.835 V | slow | 0.31 / 0.37 V |
+| detector drift at 0 dBm | +-0.5 dB | -0.014 dB | -0.041 dB | fast | 0.45 / 0.46 dB |
+| detector drift at 0 dBm, mismatch | +-0.5 dB | | -0.016 dB | sample 8 | 0.43 / 0.48 dB |
+| detector drift at -15 dBm | +-1.5 dB | +0.100 dB | +0.142 dB | slow | 1.33 / 1.36 dB |
+| detector drift at -15 dBm, mismatch | +-1.5 dB | | +0.207 dB | sample 6 | 1.05 / 1.29 dB |
+| detector 15 dB step, 10 to 90% | 1 us | 0.232 us | 0.265 us | slow | 0.83 / 0.73 us |
+| model against transistors, settled output | 0.3 dB | 0.049 dB | 0.049 dB | tt | 0.26 / 0.25 dB |
+| pedestal, V_APC 0.5 us after TXEN (project row) | 0.70 to 0.90 V | | 0.742 V | fast | 0.040 / 0.042 V |
+| follower gate below VDD at 29 dBm (project row) | at least 0.2 V | | 0.538 V | slow | 0.325 / 0.338 V |
+| pedestal loop phase margin (project row) | 45 deg | | 84.6 deg | fast | 39.6 / 39.6 deg |
+| model minus transistor settling at 15 dBm (model) | +-0.5 us | | +0.109 us | fast | 0.41 / 0.39 us |
+| model minus transistor pedestal at 15 dBm (model) | +-20 mV | | +2.8 mV | fast | 16.8 / 17.2 mV |
+| model's settled error at 15 dBm (model) | +-1.5 dB | | -0.508 dB | fast | 1.09 / 0.99 dB |
+| model's settled error at 23 dBm (model) | +-1.0 dB | | -0.217 dB | fast | 0.87 / 0.78 dB |
+| model's settled error at 29 dBm (model) | +-1.0 dB | | -0.301 dB | fast | 0.77 / 0.70 dB |
 
-The stretch rows are met at every corner: drift at 0 dBm within +-0.25 dB (worst -0.050 dB at
-slow, -0.067 dB over the mismatch samples), settling within 5 us (worst 4.32 us, 15 dBm at
-fast), and the model's agreement within its 0.1 dB aim (0.032 dB at slow, 0.036 dB at fast).
+Blank typical cells were not taken from that run's table. Every stretch row was met: drift at
+0 dBm within +-0.25 dB, settling within 5 us and the model's agreement within 0.1 dB. The
+overshoot rose from 0.011% to 5.06% at fast, because the detector is slower (its step from
+0.17 to 0.27 us at slow), and stays well inside 20%. Both circuit faults were caught in that
+run (2 of 2), and the core's missing via failed LVS. The drawn core passed DRC with zero errors
+and LVS with 47 devices and 8 ports on 61,423 um2.
 
-The project's own rows, from the same run:
-
-| row | limit | typical | worst | where | margin |
-|---|---|---|---|---|---|
-| pedestal, V_APC 0.5 us after TXEN | 0.70 to 0.90 V | 0.798 V | 0.740 V | fast | 0.040 V |
-| follower gate below VDD at 29 dBm | at least 0.2 V | 0.947 V | 0.525 V | slow | 0.325 V |
-| pedestal loop phase margin, TXEN low | 45 deg | 88.0 deg | 84.6 deg | fast | 39.6 deg |
-| model minus transistor settling at 15 dBm (model) | +-0.5 us | +0.080 us | +0.088 us | fast | 0.41 us |
-| model minus transistor pedestal at 15 dBm (model) | +-20 mV | +0.6 mV | +3.2 mV | fast | 16.8 mV |
-| model's settled error at 15 dBm (model) | +-1.5 dB | -0.036 dB | -0.406 dB | fast | 1.09 dB |
-| model's settled error at 23 dBm (model) | +-1.0 dB | -0.010 dB | +0.132 dB | slow | 0.87 dB |
-| model's settled error at 29 dBm (model) | +-1.0 dB | -0.012 dB | +0.234 dB | slow | 0.77 dB |
-
-A 15 us loop at 23 dBm at typical took 0.026 s of CPU on the model against 277 s on the
-transistors, a ratio of about 10,600 (`make model-speed` on commit b5bea3d). The model's burst
-sequence, nine 577 us slots from 15 to 29 dBm and back, settled every slot within 4.40 us with
-the pedestal restored before each TXEN edge at all three corners (doc/bursts.md, `make
-bursts` on commit b9e572c).
-
-The detector core's own configuration passed with zero DRC errors and an LVS match (22
-devices, 9 ports, the HBT and resistor dummies dropped as shorted) on 61,423 um2. Its row, the
-detector step with the core fed by the bias cell and loaded by the adder op-amp, reads
-0.150 us at typical and 0.169 us at slow on the extracted core. The three planted faults were
-caught: the adder's Miller capacitor on VSS fails adder_phase_margin (-62.3 deg at slow), the
-PMOS half of the follower's gate switch driven by the wrong phase limits V_APC and fails the
-model's settled error at 29 dBm (-7.84 dB at slow), and a missing via in the core fails LVS.
-
-The crossings of process, supply and temperature are recorded in doc/crossings.md, and the
-mismatch runs in doc/mismatch.md. Under mismatch the loop at 15 dBm misses its +-1.5 dB limit
-in four of ten samples, although the specification holds that row with nominal devices only.
-That weakness is the one item in signoff/pending.
+Matching is the reason for the arrays. Over 30 fixed-seed samples at typical the 15 dBm loop
+read sigma 0.382 dB, a mean of -0.153 dB and a worst sample of -0.891 dB, every sample inside
++-1.5 dB and settled within 5.87 us (`make mismatch-loop15` on commit 4d0a062, extracted
+core), against sigma 1.86 dB and four misses in ten on the single pair. The offset bench's
+100-sample run, the other loops and corners under mismatch, the model bench under mismatch,
+drift with 50 samples, the crossings, the burst record and the datasheet plots were not run
+again on this circuit, and the crossing, burst and datasheet records still describe the single
+pair. The CI run took 260 CPU minutes against a budget of 180, mostly because the extracted
+core keeps the 24 dummy HBTs of its ring (a drift run took 245 CPU seconds with them and 180
+without). Both items stand in signoff/pending.
 
 ## Use
 

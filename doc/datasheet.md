@@ -55,7 +55,9 @@ Only the 1.8 GHz carrier has been simulated.
 
 ## Electrical characteristics
 
-The figures are from the CI sign-off run of commit b76e606 (`bash .ci/run` on a clean clone
+The table below still describes the single-pair core. The arrayed core's figures, from the CI
+run of commit 4d0a062, are in the README beside these, and this table and the plots have not
+been drawn again from that run. The figures are from the CI sign-off run of commit b76e606 (`bash .ci/run` on a clean clone
 with an empty HOME). Every transistor row simulates the detector core from its extracted
 layout, with the bias cell, op-amps, loop filter and follower as schematics. The model rows
 come from the envelope model, whose parameters are fitted at each corner to block runs of the
@@ -223,11 +225,11 @@ not the sensing element. The patent named in the thesis has not been examined fo
 
 ## Not met yet
 
-One item stands in signoff/pending. Under mismatch at typical, 4 of 10 loop samples at 15 dBm
-miss the +-1.5 dB limit (worst -3.54 dB, sigma 1.86 dB, `make mismatch` on commit f72cb8e).
-The specification holds that row with nominal devices, which the loop meets at every corner.
-The offset at V_A (15 mV sigma, mostly the npn13G2 pair and the adder op-amp) is 0.8 dB at
-15 dBm. Unit HBTs in parallel and larger op-amp input devices are not drawn yet.
+Two items stand in signoff/pending. The matching goal (sigma at most 0.4 dB at 15 dBm) is shown
+on loop15 alone, 0.382 dB over 30 samples at typical with no sample outside +-1.5 dB (`make
+mismatch-loop15` on commit 4d0a062), and the 100-sample offset bench run and the other
+mismatch runs are not made yet. The CI run took 260 CPU minutes against 180, mostly for the 24
+dummy HBTs that the extracted core keeps.
 
 Not run: the loop, step and AC benches under mismatch beyond loop15, mismatch at the slow and
 fast corners, the burst sequence on the transistors, antenna and density checks, and

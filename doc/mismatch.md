@@ -1,5 +1,27 @@
 # Mismatch
 
+## Arrayed core, loop at 15 dBm
+
+`make mismatch-loop15` was run on commit 4d0a062 (twelve npn13G2 units a side, one VB
+follower, the adder op-amp with its large input pair and feedback lead, extracted core, every
+other block as schematic), 30 fixed-seed samples at typical, 221 CPU minutes on five ngspice
+runs at a time.
+
+| figure | nominal | mean | sigma | worst | limit |
+|---|---|---|---|---|---|
+| PA output error | -0.118 dB | -0.153 dB | 0.382 dB | -0.891 dB (sample 25) | +-1.5 dB |
+| settling from TXEN | 3.37 us | 3.52 us | 0.84 us | 5.87 us (sample 25) | 10 us |
+| excursion above target | 0 dB | 0.089 dB | 0.139 dB | 0.481 dB (sample 12) | 1 dB |
+| pedestal, V_APC 0.5 us after TXEN | 0.800 V | 0.806 V | 0.016 V | 0.834 V (sample 9) | 0.70 to 0.90 V |
+
+No sample lies outside +-1.5 dB, and the sigma meets the 0.4 dB goal. The per-sample errors
+are in build/mismatch/loop15/spec/values.csv of that run, which is not kept, and are not listed
+here. The offset bench read sigma 0.343 dB over its ten CI samples on commit 6fdd593. The
+100-sample offset bench run, loop23 and loop29 with 6 samples, loop15 at the slow and fast
+corners, the model bench with 3 samples and drift with 50 samples were not run on this
+circuit. The sections below describe the single-pair core.
+
+
 `make mismatch` was run once on commit f72cb8e, with the detector core extracted from its
 layout and every other block as schematic: drift at the typical corner with 50 fixed-seed
 samples, and loop15 at the typical corner with 10. The worst, mean and sigma rows are those
