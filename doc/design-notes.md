@@ -349,3 +349,12 @@ signoff/sispac.toml envelope --corner slow --schematic --samples 0` on commit 4b
 drift bench and the detector sweep keep their 0.4 us plateaus. At the slow corner that leaves
 under 4% of a 1 dB step unsettled at the end of a plateau, an estimated 0.04 dB at -15 and at
 0 dBm, which was not simulated with longer plateaus.
+
+## Offset bench plateaus too short for the slower adder
+
+In the CI run of commit 4d0a062 every sample of the offset bench failed its own settling check
+(V_A at -11 dBm still moved by 0.066 dB in its last 40 ns), so both offset rows gave no value.
+The plateaus of 0.3 to 0.45 us had been chosen for the adder before its feedback lead, and the
+adder now settles with about 0.12 us. Each plateau after the first is now 0.5 us (3.8 us in all,
+about 90 CPU seconds a sample), and ten samples at typical then read sigma 0.343 dB (`signoff
+sim signoff/sispac.toml offset15 --corner tt --samples 10` on commit 6fdd593, extracted core).
