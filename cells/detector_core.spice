@@ -1,9 +1,9 @@
 .subckt detector_core rfin vb er ef inp inn va vss
 
 * RECTIFIER AND REFERENCE ARRAYS
-* Twelve separate npn13G2 units a side, 2.5 and 4 uA each. The kit draws one area
+* 24 separate npn13G2 units a side, 1.25 and 2 uA each. The kit draws one area
 * factor per instance whatever its Nx, so only separate units average the V_BE
-* spread (3.7 mV for a pair of single devices, 1.1 mV here). Never m=.
+* spread (3.7 mV for a pair of single devices, 0.75 mV here). Never m=.
 XQ_rect1 vb vb er vss npn13G2 Nx=1
 XQ_rect2 vb vb er vss npn13G2 Nx=1
 XQ_rect3 vb vb er vss npn13G2 Nx=1
@@ -16,6 +16,18 @@ XQ_rect9 vb vb er vss npn13G2 Nx=1
 XQ_rect10 vb vb er vss npn13G2 Nx=1
 XQ_rect11 vb vb er vss npn13G2 Nx=1
 XQ_rect12 vb vb er vss npn13G2 Nx=1
+XQ_rect13 vb vb er vss npn13G2 Nx=1
+XQ_rect14 vb vb er vss npn13G2 Nx=1
+XQ_rect15 vb vb er vss npn13G2 Nx=1
+XQ_rect16 vb vb er vss npn13G2 Nx=1
+XQ_rect17 vb vb er vss npn13G2 Nx=1
+XQ_rect18 vb vb er vss npn13G2 Nx=1
+XQ_rect19 vb vb er vss npn13G2 Nx=1
+XQ_rect20 vb vb er vss npn13G2 Nx=1
+XQ_rect21 vb vb er vss npn13G2 Nx=1
+XQ_rect22 vb vb er vss npn13G2 Nx=1
+XQ_rect23 vb vb er vss npn13G2 Nx=1
+XQ_rect24 vb vb er vss npn13G2 Nx=1
 XQ_ref1 vb vb ef vss npn13G2 Nx=1
 XQ_ref2 vb vb ef vss npn13G2 Nx=1
 XQ_ref3 vb vb ef vss npn13G2 Nx=1
@@ -28,6 +40,18 @@ XQ_ref9 vb vb ef vss npn13G2 Nx=1
 XQ_ref10 vb vb ef vss npn13G2 Nx=1
 XQ_ref11 vb vb ef vss npn13G2 Nx=1
 XQ_ref12 vb vb ef vss npn13G2 Nx=1
+XQ_ref13 vb vb ef vss npn13G2 Nx=1
+XQ_ref14 vb vb ef vss npn13G2 Nx=1
+XQ_ref15 vb vb ef vss npn13G2 Nx=1
+XQ_ref16 vb vb ef vss npn13G2 Nx=1
+XQ_ref17 vb vb ef vss npn13G2 Nx=1
+XQ_ref18 vb vb ef vss npn13G2 Nx=1
+XQ_ref19 vb vb ef vss npn13G2 Nx=1
+XQ_ref20 vb vb ef vss npn13G2 Nx=1
+XQ_ref21 vb vb ef vss npn13G2 Nx=1
+XQ_ref22 vb vb ef vss npn13G2 Nx=1
+XQ_ref23 vb vb ef vss npn13G2 Nx=1
+XQ_ref24 vb vb ef vss npn13G2 Nx=1
 
 * RF INPUT
 XC_in rfin er cap_cmim w=50u l=50u ; 3.8 pF, 24 ohm at 1.8 GHz

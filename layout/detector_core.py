@@ -198,13 +198,15 @@ via(VSS_LEFT, 48.5, "Metal2", "Metal5")
 
 
 # RECTIFIER AND REFERENCE ARRAYS
-# Twelve Q_rect (A) and twelve Q_ref (B) units in a 4 x 6 block. The pattern
+# 24 Q_rect (A) and 24 Q_ref (B) units in a 6 x 8 checkerboard. The pattern
 # is unchanged by a turn of 180 degrees about (0, ARRAY_Y), so both arrays
 # share that centroid and a linear gradient in any direction cancels in
-# V_DET - V_REF. Each row and each column holds equal numbers of A and B.
+# V_DET - V_REF. Every row, every column and every edge of the block holds
+# equal numbers of A and B, so the edge units match without dummy HBTs.
 # Every unit has the same orientation and the same wiring.
 
-PATTERN = ["BAABBA", "ABBAAB", "BAABBA", "ABBAAB"]   # bottom row first
+PATTERN = ["ABABABAB", "BABABABA"] * 3   # bottom row first
+ARRAY_ROWS, ARRAY_COLUMNS = len(PATTERN), len(PATTERN[0])
 COLUMN_PITCH, ROW_PITCH = 7.5, 8.0
 ARRAY_Y = 142.0
 TRACK = 2.4           # emitter tracks above (er) and below (ef) each unit
@@ -213,20 +215,15 @@ JOG_Y = 115.0
 
 
 def unit_xy(row, column):
-    return (column - 2.5) * COLUMN_PITCH, ARRAY_Y + (row - 1.5) * ROW_PITCH
+    return ((column - (ARRAY_COLUMNS - 1) / 2) * COLUMN_PITCH,
+            ARRAY_Y + (row - (ARRAY_ROWS - 1) / 2) * ROW_PITCH)
 
-
-# Dummy ring: one unit all round the block, so the edge units see the same
-# neighbours as the inner ones
-ROWS_ALL, COLUMNS_ALL = range(-1, 5), range(-1, 7)
-for row in ROWS_ALL:
-    for column in COLUMNS_ALL:
-        place(npn, *unit_xy(row, column))
 
 # active units: base and collector on a Metal1 bar, VB up a Metal2 column
 for row, letters in enumerate(PATTERN):
     for column, letter in enumerate(letters):
         x, y = unit_xy(row, column)
+        place(npn, x, y)
         bar = x + 1.6
         vwire("Metal1", bar, y - 1.14, y + 1.13, 0.4)
         hwire("Metal1", bar, x + 0.8, y - 1.14, 0.24)   # base
@@ -246,49 +243,37 @@ for row, letters in enumerate(PATTERN):
     first_b = min(column for column, letter in enumerate(letters) if letter == "B")
     hwire("Metal4", ER_X, unit_xy(row, last_a)[0], y + TRACK)
     hwire("Metal4", unit_xy(row, first_b)[0], EF_X, y - TRACK)
-vwire("Metal4", ER_X, JOG_Y, unit_xy(3, 0)[1] + TRACK, 1.0)
-vwire("Metal4", EF_X, JOG_Y, unit_xy(3, 0)[1] - TRACK, 1.0)
+vwire("Metal4", ER_X, JOG_Y, unit_xy(ARRAY_ROWS - 1, 0)[1] + TRACK, 1.0)
+vwire("Metal4", EF_X, JOG_Y, unit_xy(ARRAY_ROWS - 1, 0)[1] - TRACK, 1.0)
 
 # er to the bottom plate of C_in
 rect("Metal5", -40.0, 139.5, ER_X + 0.5, 141.5)
 via(ER_X, 140.5, "Metal4", "Metal5")
 
 # VB column lines and the bus above the block
-VB_BUS_Y = unit_xy(4, 0)[1] + 6.3
-for column in range(6):
+VB_BUS_Y = unit_xy(ARRAY_ROWS - 1, 0)[1] + 6.3
+for column in range(ARRAY_COLUMNS):
     vwire("Metal2", unit_xy(0, column)[0] + 1.6, unit_xy(0, 0)[1], VB_BUS_Y)
-hwire("Metal2", unit_xy(0, 0)[0] + 1.6, unit_xy(0, 5)[0] + 1.6, VB_BUS_Y)
+hwire("Metal2", unit_xy(0, 0)[0] + 1.6, unit_xy(0, ARRAY_COLUMNS - 1)[0] + 1.6, VB_BUS_Y)
 
-# Dummies: emitter, base and collector shorted on Metal1 and tied to a
-# Metal1 ring on VSS just outside the block, with substrate taps on the ring
-RING_LEFT, RING_RIGHT = unit_xy(0, -1)[0] - 4.3, unit_xy(0, 6)[0] + 4.3
-RING_BOTTOM, RING_TOP = unit_xy(-1, 0)[1] - 4.5, unit_xy(4, 0)[1] + 4.8
+# Substrate ring: Metal1 on VSS just outside the block, with taps at every
+# row and column, and down to the bottom plates of C_hd and C_hr
+RING_LEFT, RING_RIGHT = unit_xy(0, 0)[0] - 4.3, unit_xy(0, ARRAY_COLUMNS - 1)[0] + 4.3
+RING_BOTTOM, RING_TOP = unit_xy(0, 0)[1] - 4.5, unit_xy(ARRAY_ROWS - 1, 0)[1] + 4.8
 hwire("Metal1", RING_LEFT, RING_RIGHT, RING_BOTTOM)
 hwire("Metal1", RING_LEFT, RING_RIGHT, RING_TOP)
 vwire("Metal1", RING_LEFT, RING_BOTTOM, RING_TOP)
 vwire("Metal1", RING_RIGHT, RING_BOTTOM, RING_TOP)
-
-for row in ROWS_ALL:
-    for column in COLUMNS_ALL:
-        if 0 <= row < 4 and 0 <= column < 6:
-            continue
-        x, y = unit_xy(row, column)
-        rect("Metal1", x - 0.35, y - 1.1, x + 0.35, y + 1.1)
-        if row == -1:
-            vwire("Metal1", x, y, RING_BOTTOM, 0.7)
-            substrate_tap(x, RING_BOTTOM)
-        elif row == 4:
-            vwire("Metal1", x, y, RING_TOP, 0.7)
-            substrate_tap(x, RING_TOP)
-        else:
-            hwire("Metal1", x, RING_LEFT if column < 0 else RING_RIGHT, y, 0.6)
-for row in ROWS_ALL:
+for column in range(ARRAY_COLUMNS):
+    x = unit_xy(0, column)[0]
+    substrate_tap(x, RING_BOTTOM)
+    substrate_tap(x, RING_TOP)
+for row in range(ARRAY_ROWS):
     y = unit_xy(row, 0)[1]
     substrate_tap(RING_LEFT, y)
     substrate_tap(RING_RIGHT, y)
 
-# ring down to the bottom plates of C_hd and C_hr
-for x in (unit_xy(0, -1)[0], unit_xy(0, 6)[0]):
+for x in (unit_xy(0, 0)[0], unit_xy(0, ARRAY_COLUMNS - 1)[0]):
     via(x, RING_BOTTOM, "Metal1", "Metal5")
     rect("Metal5", x - 0.75, ROW1 + 60.0, x + 0.75, RING_BOTTOM + 0.4)
 
