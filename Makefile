@@ -17,7 +17,7 @@ MODEL_SAMPLES ?= 3
 CORNER_SAMPLES ?= 6
 BURST_CORNERS ?= tt,slow,fast
 
-.PHONY: all setup test loop23 vset datasheet layout model model-speed signoff ci clean crossings mismatch $(MISMATCH_RUNS:%=mismatch-%) bursts
+.PHONY: all setup test loop23 vset datasheet layout model model-speed signoff ci clean crossings mismatch $(MISMATCH_RUNS:%=mismatch-%) bursts steep-pa
 
 all: loop23
 
@@ -95,6 +95,17 @@ $(MISMATCH_RUNS:%=mismatch-%): mismatch-%: setup layout model
 	echo "Wall time: $$(( $$(date +%s) - start )) s" >> build/mismatch/$*.log; \
 	{ echo "CPU time of the shell and its children:"; times; } >> build/mismatch/$*.log; \
 	cat build/mismatch/$*.log; exit $$status
+
+# STEEP PA
+# Outside CI. The step bench with the bench PA and with one 30% steeper, at the three
+# corners, for the loop's phase margin estimate in the design notes.
+STEEP_CORNERS ?= tt,slow,fast,tt_steep,slow_steep,fast_steep
+
+steep-pa: setup layout
+	status=0; signoff sim sweeps/steep_pa.toml step --corner $(STEEP_CORNERS) --samples 0 -j $(JOBS) \
+		--out build/steep_pa > build/steep_pa.log 2>&1 || status=$$?; \
+	{ echo "CPU time of the shell and its children:"; times; } >> build/steep_pa.log; \
+	cat build/steep_pa.log; exit $$status
 
 # BURST SEQUENCE
 # Outside CI. The envelope model is fitted at each corner and run through nine slots,

@@ -26,6 +26,12 @@ xlf va vset txen ip in io vbn vbp txh txl vdd 0 loopfilter
 xint ip in io vbp vdd 0 integrator_opamp
 xbuf io vapc txh txl vbn vdd 0 apc_buffer
 
+* WIRE LOADS
+* The same estimates as in the top cell, because the bench places the blocks itself.
+cw_ap ap 0 10f
+cw_an an 0 10f
+cw_va va 0 50f
+
 * V_APC LOAD
 rload vapc 0 10k
 cload vapc 0 20p

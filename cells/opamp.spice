@@ -26,9 +26,9 @@ XM5 out first vss vss sg13_hv_nmos w=320u l=1u ng=32 ; 80 uA
 XMP out vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=8 ; eight unit fingers, 80 uA
 
 * COMPENSATION
-* The 20 kohm nulling resistor puts the zero near 3.7 MHz, inside the GBW. With the
-* feedback lead C_f in the detector core the adder keeps about 83 deg at its 1.6 MHz
-* crossover, and a 2 dB detector step is within about 2 mV of its end 0.4 us later.
-XRZ first zero vss rppd w=1u l=77u b=0 ; about 20 kohm
-XCC zero out cap_cmim w=38u l=38u ; about 2.2 pF, GBW near 10 MHz
+* The adder's closed loop lies inside the power loop, so its lag at the loop's 450 kHz
+* crossover is paid in step overshoot. A small Miller capacitor keeps that lag to 5 to 7 deg,
+* and the large nulling resistor puts its zero near the long mirror's pole, about 4 MHz.
+XRZ first zero vss rppd w=1u l=190u b=0 ; about 49 kohm
+XCC zero out cap_cmim w=24u l=24u ; about 0.86 pF, GBW near 25 MHz
 .ends opamp
