@@ -27,7 +27,7 @@ XMP out vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=8 ; eight unit fingers, 80 uA
 
 * COMPENSATION
 * The adder's closed loop lies inside the power loop, so its lag at the loop's 450 kHz
-* crossover is paid in step overshoot. A small Miller capacitor keeps that lag to 5 to 7 deg,
+* crossover is paid in step overshoot. A small Miller capacitor keeps that lag to 5 to 8 deg,
 * and the large nulling resistor puts its zero near the long mirror's pole, about 4 MHz.
 XRZ first zero vss rppd w=1u l=190u b=0 ; about 49 kohm
 XCC zero out cap_cmim w=24u l=24u ; about 0.86 pF, GBW near 25 MHz

@@ -358,3 +358,118 @@ The plateaus of 0.3 to 0.45 us had been chosen for the adder before its feedback
 adder now settles with about 0.12 us. Each plateau after the first is now 0.5 us (3.8 us in all,
 about 90 CPU seconds a sample), and ten samples at typical then read sigma 0.343 dB (`signoff
 sim signoff/sispac.toml offset15 --corner tt --samples 10` on commit 6fdd593, extracted core).
+
+## Loop phase margin with the arrayed core
+
+With the arrayed core the step bench overshot by 5.06% at the fast corner in the CI run of
+commit 4d0a062, against 0.011% for the single pair, and the detector step grew from 0.169 to
+0.265 us at slow. A PA whose control slope is 30% steeper than the bench PA's (V_T 0.108 V in
+place of 0.14 V) raises the loop gain by the same share, and it took the overshoot to 15.6% at
+fast.
+
+The adder's closed loop sits in the feedback path of the power loop, so its lag at the loop's
+crossover (about 450 kHz at 25 dBm) comes straight off the loop's phase margin. With the
+2.2 pF Miller capacitor and 20 kohm nulling resistor of the offset sizing, the adder's own
+loop crossed over at 1.5 to 1.7 MHz. We drove a small AC current into the rectifier's emitter
+node and read V_A against the hold node vdet (a deck under `signoff sim` on the extracted
+core, not kept). At 450 kHz it gave:
+
+- 12.4 to 16.1 deg of lag from vdet to V_A, of which 4 to 5 deg come from the pair's gate
+  capacitance on the divider at the (+) input and the rest from the op-amp's closed loop
+- 8 to 16 deg from the emitter to vdet (R_f, C_hold and the emitter's own impedance), which
+  the op-amp cannot change
+
+We cut the Miller capacitor to 0.86 pF and raised the nulling resistor to 49 kohm. The tail,
+the pair, the mirror and the output stage are unchanged, so no DC current or node voltage
+moves. The systematic input offset stays at 0.27 to 0.51 mV over the corners and the three
+operating points, and the VSET table, the offset budget and the supply current stand. GBW
+rises to about 25 MHz. The long 16u/16u mirror drives about 1.6 pF of its own gate capacitance
+with 45 uS, a pole near 4.5 MHz, and the larger resistor puts the zero (about 3.8 MHz) close
+to it. The lag from vdet to V_A at 450 kHz is now 5 to 8 deg.
+
+| adder_ac | typical | slow | fast |
+|---|---|---|---|
+| phase margin, old / new | 82.7 / 86.3 deg | 88.8 / 100.0 deg | 78.1 / 75.3 deg |
+| crossover at V_A = 0.14 V, old / new | 1.56 / 3.10 MHz | 1.67 / 3.84 MHz | 1.50 / 2.78 MHz |
+| gain margin, new | 20.6 dB | 17.1 dB | 28.1 dB |
+
+The figures are from `signoff sim signoff/sispac.toml adder_ac --corner tt,slow,fast
+--samples 0` on the extracted core, the old ones on commit cc22976 and the new ones on commit
+c64dfb7. The new bench carries the top cell's wire loads on ap, an and va, which move the
+margin by about 0.2 deg. Margins above 90 deg come from the nulling zero, which leads the
+phase at the crossover. Note that the voltage-injection return ratio rises again above about
+100 MHz, where the op-amp's output impedance is no longer small against its load. The old
+op-amp shows the same, so the gain margin is read at the first -180 deg crossing (22 to
+33 MHz). The Miller-node fault reads 23.8, 21.9 and 22.4 deg at typical, slow and fast,
+against 7.0, 5.5 and 6.0 deg with the old compensation. At the three crossings of
+sweeps/crossings.toml the adder reads 75.3 deg (fast_low), 80.7 deg (slow_passive_bcs) and
+90.8 deg (fast_passive_wcs).
+
+### Step overshoot and the loop's margin
+
+An .ac run cannot give the loop's own phase margin, because the detector has no small-signal
+gain without the carrier. We estimate it from the step bench's overshoot with two loop shapes
+that bracket this loop: an integrator with one real pole (second order) and an integrator with
+two equal real poles. The margins below are such estimates. `make steep-pa` runs the step
+bench at the three corners with the bench PA and with the steep PA (the corners of
+sweeps/steep_pa.toml, which carry pa_v_t = 0.108).
+
+| corner | PA V_T | overshoot, old | estimated margin, old | overshoot, new | estimated margin, new |
+|---|---|---|---|---|---|
+| typical | 0.14 V | 1.96% | 67 to 69 deg | 0.009% | at least 72 deg |
+| slow | 0.14 V | 0.24% | 71 to 73 deg | 0.007% | at least 72 deg |
+| fast | 0.14 V | 5.06% | 63 to 65 deg | 0.009% | at least 72 deg |
+| typical | 0.108 V | 10.1% | 58 to 59 deg | 1.04% | 68 to 71 deg |
+| slow | 0.108 V | 6.03% | 62 to 63 deg | 0.47% | 70 to 72 deg |
+| fast | 0.108 V | 15.6% | about 53 deg | 2.20% | 67 to 69 deg |
+
+The new column is `make -o layout steep-pa JOBS=2` on commit c64dfb7 with the prebuilt GDS,
+and the old column is the same `signoff sim sweeps/steep_pa.toml step` run on commit cc22976
+with that sweep file added, all on the extracted core. A step run took 270 to 330 CPU seconds.
+Overshoots near 0.01% sit at the bench's numerical floor (the single pair read 0.011%), so
+they only bound the margin from below.
+
+### Side effects
+
+- The adder's closed loop now peaks by 6 to 10% near 2 MHz, against at most 2% before. In a
+  transient of the upper detector steps (-6 to 0 dBm, 0.6 us plateaus, fast corner, deck not
+  kept) V_A overshoots each step by about 4% (5 to 8 mV) 0.26 us after it and is within 0.3 mV
+  of its end value by 0.45 us. The envelope bench's detector fit missed by 0.71 mV at slow and
+  1.03 mV at fast, against its 5 mV bound.
+- loop15 at fast settles in 4.32 us against 4.18 us with the old compensation, at the same
+  -0.464 dB error (`signoff sim signoff/sispac.toml loop15 --corner fast --samples 0` on
+  commits c64dfb7 and cc22976, extracted core). The old adder's lag put a zero into the loop's
+  closed response, which sped up the approach from the pedestal as it cut the margin. The
+  single-pair loop also took 4.32 us at fast.
+
+| figure | typical | slow | fast | CPU seconds a run |
+|---|---|---|---|---|
+| detector step, 10 to 90% | 0.157 us | 0.198 us | 0.127 us | 75 |
+| integrator phase margin | 97.2 deg | 102.1 deg | 93.1 deg | 2 |
+| pedestal loop phase margin | 88.0 deg | 91.6 deg | 84.6 deg | 2 |
+| envelope detector fit, worst plateau | | 0.71 mV | 1.03 mV | 280 |
+| loop15 settling from TXEN | | | 4.32 us | 462 |
+| supply current at 29 dBm | 0.608 mA | | | 560 |
+
+These are `signoff sim signoff/sispac.toml BENCH --samples 0` runs on commit c64dfb7 with the
+extracted core (detstep, integrator_ac and pedestal_ac at the three corners, envelope at slow
+and fast with ENVELOPE_JOBS=2, loop15 at fast and loop29 at typical). The integrator and
+pedestal margins are those of the integrator op-amp, which is a cell of its own and did not
+change. loop15 and loop29 at the other corners, loop23, drift, offset15, the model bench, the
+other benches at the crossings and the mismatch runs were not run on the new compensation.
+
+### Feedback lead C_f
+
+C_f matches R_fb C_f to R_in' C_in, where C_in is the capacitance on inn (mostly the pair's
+gate). We tried other values on the schematic core with the new op-amp (`signoff sim` of
+adder_ac and of the AC deck above at the three corners). A smaller C_f takes lag off at
+450 kHz but lets the adder's closed loop peak, and a larger one removes the peak at the cost
+of lag. 0.27 pF stays.
+
+| C_f | adder phase margin, fast | lag from vdet to V_A at 450 kHz | closed-loop peak |
+|---|---|---|---|
+| 0.18 pF | 64.8 deg | 3.2 to 6.4 deg | 17 to 20% |
+| 0.23 pF | 71.2 deg | 4.5 to 7.3 deg | 10 to 14% |
+| 0.27 pF | 75.6 deg | 5.4 to 8.0 deg | 6 to 10% |
+| 0.34 pF | 82.2 deg | 6.9 to 9.2 deg | 2 to 5% |
+| 0.41 pF | 88.3 deg | 8.5 to 10.4 deg | 0 to 2% |
