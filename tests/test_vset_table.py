@@ -12,9 +12,11 @@ def room(level):
     return 0.9 * 10 ** (level / 20)
 
 
-def sweep_output(values=None, tags=("p27", "m40", "p85")):
-    """Figures as the sweep prints them, with cold and hot curves shifted apart."""
+def sweep_output(values=None, tags=("p27", "m40", "p85"), moved=None):
+    """Figures as the sweep prints them, with cold and hot curves shifted apart, and each
+    plateau's move over its last 0.1 us in mV (0.02 mV unless given in moved)."""
     values = values or {level: room(level) for level in LEVELS}
+    moved = moved or {}
     offsets = {"p27": 1.0, "m40": 0.8, "p85": 1.2}
     lines = ["Running detsweep at tt"]
     for tag in tags:
@@ -22,7 +24,15 @@ def sweep_output(values=None, tags=("p27", "m40", "p85")):
         for level in LEVELS:
             name = "0" if level == 0 else f"m{-level}"
             lines.append(f"va_{tag}_{name} = {values[level] * offsets[tag]:.6e}")
+            lines.append(f"moved_{tag}_{name}_mv = {moved.get((tag, level), 0.02):.6e}")
     return "\n".join(lines) + "\n"
+
+
+def slope_mv(level):
+    """Local slope of the test curve in mV/dB, as the generator takes it."""
+    above = room(min(level + 1, 0))
+    below = room(max(level - 1, -16))
+    return (above - below) / (min(level + 1, 0) - max(level - 1, -16)) * 1e3
 
 
 def test_reads_27c_curve_only():
@@ -75,6 +85,39 @@ def test_falling_curve():
     values[-8], values[-7] = values[-7], values[-8]
     with pytest.raises(TableError, match="does not rise from -8 to -7 dBm"):
         parse(sweep_output(values))
+
+
+@pytest.mark.parametrize("level", [-16, -15, -7, 0])
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_plateau_just_settled_passes(level, sign):
+    moved = {("p27", level): sign * 0.009 * slope_mv(level)}
+    assert parse(sweep_output(moved=moved))[level] == pytest.approx(room(level), rel=1e-6)
+
+
+@pytest.mark.parametrize("level", [-16, -15, -7, 0])
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_plateau_still_moving_fails(level, sign):
+    moved = {("p27", level): sign * 0.011 * slope_mv(level)}
+    with pytest.raises(TableError, match=f"plateau at {level} dBm still moves"):
+        parse(sweep_output(moved=moved))
+
+
+def test_moving_plateau_at_other_temperatures_is_ignored():
+    moved = {("m40", -15): 5.0, ("p85", -1): -5.0}
+    assert parse(sweep_output(moved=moved)) == parse(sweep_output())
+
+
+def test_sweep_without_settling_figures_fails():
+    text = "\n".join(line for line in sweep_output().splitlines()
+                     if not line.startswith("moved_"))
+    with pytest.raises(TableError, match="moved_p27_m15_mv"):
+        parse(text)
+
+
+def test_garbled_settling_figure():
+    text = sweep_output().replace("moved_p27_m4_mv = 2.000000e-02", "moved_p27_m4_mv = 0.0x2")
+    with pytest.raises(TableError, match="moved_p27_m4_mv"):
+        parse(text)
 
 
 def test_printed_twice_differently():

@@ -17,6 +17,10 @@ SWEEP_DBM = range(-16, 1)
 
 # The sweep prints every temperature. The table is taken at 27 C.
 FIGURE = re.compile(r"(?<![\w.])(va_p27_(?:m\d+|0))\s*=\s*([^\s,]+)")
+MOVED = re.compile(r"(?<![\w.])(moved_p27_(?:m\d+|0)_mv)\s*=\s*([^\s,]+)")
+
+# Largest move of a plateau over its last 0.1 us, read through the local slope
+SETTLED_DB = 0.01
 
 
 class TableError(Exception):
@@ -27,10 +31,13 @@ def figure_name(level):
     return "va_p27_0" if level == 0 else f"va_p27_m{-level}"
 
 
-def parse(text):
-    """Detector output at 27 C in volts by level in dBm, from the sweep's printed figures."""
+def moved_name(level):
+    return "moved_p27_0_mv" if level == 0 else f"moved_p27_m{-level}_mv"
+
+
+def numbers(pattern, text):
     found = {}
-    for name, token in FIGURE.findall(text):
+    for name, token in pattern.findall(text):
         try:
             value = float(token)
         except ValueError:
@@ -40,8 +47,15 @@ def parse(text):
         if name in found and found[name] != value:
             raise TableError(f"{name} is printed twice with different values")
         found[name] = value
+    return found
 
-    missing = [figure_name(level) for level in SWEEP_DBM if figure_name(level) not in found]
+
+def parse(text):
+    """Detector output at 27 C in volts by level in dBm, from the sweep's printed figures."""
+    found = numbers(FIGURE, text) | numbers(MOVED, text)
+
+    names = [name for level in SWEEP_DBM for name in (figure_name(level), moved_name(level))]
+    missing = [name for name in names if name not in found]
     if missing:
         raise TableError("missing from the sweep: " + " ".join(missing))
 
@@ -50,6 +64,17 @@ def parse(text):
         if levels[level] <= levels[level - 1]:
             raise TableError(f"detector output does not rise from {level - 1} to {level} dBm "
                              f"({levels[level - 1]:.6g} V, {levels[level]:.6g} V)")
+
+    # A plateau that still moves reads the curve off its settled value, and the
+    # loop then settles that far off target.
+    for level in SWEEP_DBM:
+        above = levels.get(level + 1, levels[level])
+        below = levels.get(level - 1, levels[level])
+        slope = (above - below) / ((level + 1 in levels) + (level - 1 in levels)) * 1e3
+        moving = found[moved_name(level)] / slope
+        if abs(moving) > SETTLED_DB:
+            raise TableError(f"plateau at {level} dBm still moves by {moving:+.3f} dB "
+                             f"over its last 0.1 us")
     return levels
 
 
