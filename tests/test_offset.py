@@ -9,7 +9,8 @@ from synth import case, figures, run_module, write_wrdata
 
 PLATEAU = 0.3e-6
 RAMP = 10e-9
-LEVELS = [-21, -19, -17, -15, -13, -11, -9]
+LEVELS = [-19, -17, -15, -13, -11]
+WIDE = [-21, -19, -17, -15, -13, -11, -9]
 FLOOR = 0.05
 SCALE = 0.075
 VSET = 0.125
@@ -100,12 +101,24 @@ def test_plateaus_in_falling_order():
 
 def test_target_above_the_plateaus_fails():
     with pytest.raises(MeasureError, match="outside"):
-        offset.measure(trace(vset=square_law(-8.5)))
+        offset.measure(trace(vset=square_law(-10.5)))
 
 
 def test_target_below_the_plateaus_fails():
     with pytest.raises(MeasureError, match="outside"):
-        offset.measure(trace(vset=square_law(-21.5)))
+        offset.measure(trace(vset=square_law(-19.5)))
+
+
+@pytest.mark.parametrize("shift", [-3.8, 3.8])
+def test_error_near_the_ends_of_the_range(shift):
+    values = result(trace(va_at=lambda level: square_law(level + shift)))
+    assert values["err_db"] == pytest.approx(-shift, abs=0.03)
+
+
+def test_wider_range_gives_the_same_error():
+    narrow = result(trace(difference=0.004))
+    wide = result(trace(levels=WIDE, difference=0.004))
+    assert wide["err_db"] == pytest.approx(narrow["err_db"], abs=1e-6)
 
 
 def test_falling_va_fails():
@@ -121,11 +134,11 @@ def test_plateau_still_settling_fails():
 
 
 def test_drifting_plateau_far_from_the_figures_is_ignored():
-    values = result(trace(drifting=(-9,)))
+    values = result(trace(levels=WIDE, drifting=(-9,)))
     assert values["err_db"] == pytest.approx(0.0, abs=2e-3)
 
 
-@pytest.mark.parametrize("drifting", [-13, -17])
+@pytest.mark.parametrize("drifting", [-19, -17, -13, -11])
 def test_drifting_plateau_next_to_a_figure_fails(drifting):
     with pytest.raises(MeasureError, match=f"{drifting:+d} dBm still moves"):
         offset.measure(trace(drifting=(drifting,)))
