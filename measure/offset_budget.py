@@ -285,6 +285,18 @@ def sensitivities(folder, header, netlist_path, found, instances, area):
     return base, slopes
 
 
+def write_table(path, found, instances, slopes):
+    """Each draw's vector, sensitivity and PDK sigma, for a check against mismatch samples."""
+    lines = ["cell,device,group,vector,mv_per_unit,sigma"]
+    for index, device in enumerate(found):
+        for parameter in KINDS[device.kind][2]:
+            lines.append(",".join([device.cell, device.name, group_of(device),
+                                   device.vector(instances[device.cell], parameter),
+                                   f"{slopes[index, parameter]:.6g}",
+                                   f"{sigma(device, parameter):.6g}"]))
+    path.write_text("\n".join(lines) + "\n")
+
+
 def environment():
     values = {}
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -331,6 +343,7 @@ def budget():
     area, va = rectifier_area(folder, header, nominal, rectifier, instances["detector_core"])
     base, slopes = sensitivities(folder, header, nominal, found, instances, area)
     groups, by_device = combine(slopes, found)
+    write_table(folder / "offset_budget.csv", found, instances, slopes)
 
     largest = sorted(by_device.items(), key=lambda item: -item[1])[:8]
     note(MODULE, "largest devices: " + ", ".join(f"{cell}.{name} {value:.3f} mV"
