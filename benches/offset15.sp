@@ -15,7 +15,7 @@ vvset vset_s 0 {vset15}
 * RF LEVEL IN DBM
 * 2 dB plateaus from -19 to -11 dBm, 0.5 us each after the first, which also holds the
 * rise from no carrier. The adder with its large input pair settles with about 0.12 us.
-* The range is +-4 dB, many sigma wide, and a sample beyond it fails.
+* A sample whose error lies beyond the +-4 dB of the range fails.
 vlvl lvl 0 pwl(0 -19 0.80u -19 0.81u -17 1.30u -17 1.31u -15 1.80u -15 1.81u -13 2.30u -13
 + 2.31u -11 2.80u -11)
 xrf lvl rfin rf_source

@@ -15,7 +15,9 @@ drawn, and cases 15 to 19 from the review of the plan for the envelope model, it
 the datasheet, made before the model was written. Cases 20 to 26 come from the review of
 the plan to make the 15 dBm loop hold its target under mismatch, made before any device was
 resized. Their figures are from the mismatch notes (offset bench and loop15 at tt, schematic
-and extracted core as named there).
+and extracted core as named there). Cases 27 to 31 come from the review of the arrayed core
+as landed and of the work package built from it, and their figures from the mismatch notes
+(budget bench and point bench at tt).
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +172,8 @@ and extracted core as named there).
        the loop's spread at 15 dBm (about 25 mV rms read back through the detector curve),
        because at zero RF the adder sits 15 to 19 mV above its output floor.
      - high
-     - The offset bench holds RF on plateaus from -21 to -9 dBm with TXEN low and reads
+     - The offset bench holds RF on plateaus from -19 to -11 dBm (-21 to -9 dBm when it
+       was built) with TXEN low and reads
        V_A where the loop holds it. Nothing was resized until it agreed with loop15 sample
        by sample: within 0.009 dB in all ten samples, every one of them settled.
      - The offset bench's rows offset_err_15dbm_sigma and offset_err_15dbm_mismatch in CI
@@ -221,3 +224,41 @@ and extracted core as named there).
      - low
      - One subcircuit with one set of parameters serves both, with the values unchanged.
      - The loop rows and the model rows, which both run through it.
+   * - 27. The offset bench's sigma, 0.382 to 0.398 dB over 30 samples, left no margin on
+       offset_err_15dbm_sigma (0.4 dB over ten samples), which a redraw of any block would
+       fail about every other time.
+     - high
+     - The budget bench gives every device's share. 24 units a side and the integrator
+       op-amp's 10u/4u mirror bring the estimate from 5.35 to 3.85 mV at V_A (0.32 to 0.23
+       dB), where ten samples read above 0.4 dB about once in 800 draws.
+     - offset_err_15dbm_sigma in CI, `make mismatch-offset15` (100 samples) and the budget
+       bench of sweeps/offset_budget.toml.
+   * - 28. The known sources summed to 5.4 mV against about 6.4 mV measured, and 20 samples
+       a group could not find the rest.
+     - medium
+     - Sensitivities of every draw at the 15 dBm operating point, checked sample by sample
+       against 100 and 60 mismatch samples (0.11 mV rms). No device was missing: the
+       integrator op-amp gave 2.6 mV, not 2.2 mV, and the 30 seeds of loop15 drew the arrays
+       and the rest with a correlation of +0.24.
+     - The budget bench and its check in the mismatch notes.
+   * - 29. More units alone would need 43 to 125 a side to reach 0.3 dB.
+     - medium
+     - The integrator op-amp's mirror carried most of its offset and sits off its input
+       nodes, so it was lengthened without a larger gate charge at the TXEN edge. With 24
+       units the estimate is 0.23 dB, and no autozero is needed.
+     - integrator_phase_margin (72.3 deg at fast), pedestal_phase_margin (68.0 deg) and
+       pedestal_15dbm (0.740 V at fast).
+   * - 30. A sigma from 100 samples is known to about 7%, so a reading of 0.30 dB allows a
+       true 0.34 dB.
+     - medium
+     - The goal is a true sigma of 0.265 dB, at which a 100-sample reading stays below
+       0.3 dB at its 95% bound. The estimate is 0.23 dB.
+     - The 100-sample offset bench run of `make mismatch`, with its bound in the mismatch
+       notes.
+   * - 31. The nominal part settled 0.12 dB below target at 15 dBm and 0.1 dB below at 23
+       and 29 dBm, which moves parts toward the 1 dB band that settling is measured into.
+     - medium
+     - The VSET table was read from detector sweep plateaus of 0.4 us, which had not
+       settled. The sweep holds 0.8 us and reads the last 0.1 us, and the table generator
+       refuses a plateau that still moves by 0.01 dB. Loop15 then read +0.022 dB.
+     - tools/vset_table.py and its tests, and `make vset` on the final circuit.

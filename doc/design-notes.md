@@ -358,3 +358,49 @@ The plateaus of 0.3 to 0.45 us had been chosen for the adder before its feedback
 adder now settles with about 0.12 us. Each plateau after the first is now 0.5 us (3.8 us in all,
 about 90 CPU seconds a sample), and ten samples at typical then read sigma 0.343 dB (`signoff
 sim signoff/sispac.toml offset15 --corner tt --samples 10` on commit 6fdd593, extracted core).
+Commit 1fcbd15 drops the -21 and -9 dBm plateaus (2.8 us, 70.5 against 94.8 CPU seconds at tt),
+and the same ten samples read 0.3426 against 0.3429 dB.
+
+## VSET table read from unsettled plateaus
+
+The nominal part settled 0.118 dB below target in loop15 and 0.136 dB below on the offset
+bench at typical (CI run of commit 4d0a062, extracted core), and about 0.1 dB below at 23 and
+29 dBm. The VSET table was taken from detector sweep plateaus of 0.4 us read over their last
+0.2 us. A plateau of 1.6 us shows that the detector and adder overshoot a 1 dB step by about
+1.5% near 0.55 us and come within 0.05 mV of their end value 0.8 us after it, so the table read
+V_A 2.1 to 2.3 mV low at -15 dBm. The sweep now holds each plateau for 0.8 us and reads its
+last 0.1 us, and prints how far each plateau moved over that 0.1 us. tools/vset_table.py
+refuses a 27 C plateau that moved by more than 0.01 dB. A table from the fixed sweep put the
+offset bench at +0.002 dB and loop15 at +0.022 dB (commit ce4ee17 with that table, extracted
+core, tt). The drift bench keeps its 0.4 us plateaus. It reads differences between
+temperatures, and how far the overshoot cancels there was not simulated.
+
+## Integrator op-amp offset from its mirror
+
+The offset sizing of the arrayed core allowed 2.2 mV at V_A for the integrator op-amp, the
+figure of the single-pair budget. Its 40u/1u NMOS mirror runs in weak inversion at 10 uA, with
+a larger gm/I than the PMOS pair, and counts 1.5 times its own V_T spread at the input, so the
+op-amp gives 2.6 mV (budget bench, and 2.45 mV over 100 offset-bench samples with the arrays'
+mismatch off). That and the 4.3 mV of the arrays left the loop at about 0.32 dB sigma. The
+input pair cannot grow, because its gate charge kicks V_P at the TXEN edge. The mirror is now
+10u/4u and XM5 80u/4u, eight mirror fingers at eight times their current, which brings the
+op-amp to 1.43 mV and its systematic offset from -0.104 to -0.006 mV. Candidates of 40u/2u to
+40u/6u and of 20u/8u gave 1.71 to 1.22 mV. A 20u/4u mirror gave 1.38 mV but cost 25 deg of the
+integrator's margin at the fast corner (67.7 deg) against 21 deg for 10u/4u (72.3 deg). The
+sizes were compared by the op-amp alone in a replica-follower loop (ngspice alone, deck not
+kept), perturbing each device's V_T and L.
+
+## Offset budget that did not add up
+
+A budget from the single-pair figures left about 3.3 mV of the arrayed core's 6.4 mV without a
+source. The budget bench (sweeps/offset_budget.toml) found no further device, and showed that
+the integrator op-amp gave 2.6 mV, not 2.2 mV. The rest of the gap was the sample: the 30 seeds
+of the loop15 run drew the arrays' term and the rest with a correlation of +0.24, and the
+point bench read 6.1 mV over those seeds against 5.3 mV over 100. Two slips in the budget
+bench were met on the way:
+
+- alter took a vector expression (start + step) without an error and set something else, and
+  the sensitivities came out up to 100 times too large. The start values are now read in a run
+  of their own and written into the alter lines as numbers.
+- The sensitivities were keyed by device name, and XM1 to XM5 exist in both op-amps, so the
+  integrator's overwrote the adder's (0.69 against 1.80 mV). They are now keyed by position.

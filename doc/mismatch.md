@@ -1,115 +1,183 @@
 # Mismatch
 
-## Arrayed core, loop at 15 dBm
+## Offset at 15 dBm on the arrayed core
 
-`make mismatch-loop15` was run on commit 4d0a062 (twelve npn13G2 units a side, one VB
-follower, the adder op-amp with its large input pair and feedback lead, extracted core, every
-other block as schematic), 30 fixed-seed samples at typical, 221 CPU minutes on five ngspice
-runs at a time.
+The loop settles where V_A equals VSET plus the integrator op-amp's input offset, so under
+mismatch its static error at 15 dBm is the offset at V_A divided by the detector's local slope
+there. That slope is 16.7 mV/dB on the extracted core at -15 dBm with a centred table (16.9
+mV/dB with 24 units a side, schematic). The goal is a sigma of at most 0.3 dB over the offset
+bench's 100 samples at typical, including the 95% bound of that reading. A 100-sample sigma
+reads up to 1.13 times its true value at that bound, so the circuit needs a true sigma of about
+0.265 dB, 4.4 mV at V_A.
 
-| figure | nominal | mean | sigma | worst | limit |
-|---|---|---|---|---|---|
-| PA output error | -0.118 dB | -0.153 dB | 0.382 dB | -0.891 dB (sample 25) | +-1.5 dB |
-| settling from TXEN | 3.37 us | 3.52 us | 0.84 us | 5.87 us (sample 25) | 10 us |
-| excursion above target | 0 dB | 0.089 dB | 0.139 dB | 0.481 dB (sample 12) | 1 dB |
-| pedestal, V_APC 0.5 us after TXEN | 0.800 V | 0.806 V | 0.016 V | 0.834 V (sample 9) | 0.70 to 0.90 V |
+Every source of the budget below follows from its sensitivity and the PDK's sigma.
+The DC budget bench (below) perturbs each device's draw alone at the 15 dBm operating point,
+and the mismatch samples confirm it one by one. The draws that the PDK gives each sample were
+read back from the sample's own deck, and the bench's sensitivities applied to them predicted
+the measured offset of every sample within 0.11 mV rms. That held for 100 samples with the
+arrays' mismatch off (residual 0.106 mV, largest 0.39 mV), for 60 samples with the arrays'
+mismatch alone (0.104 mV) and for 100 samples of the whole circuit on the extracted core
+(0.136 mV). The script that read the draws is not kept.
 
-No sample lies outside +-1.5 dB, and the sigma meets the 0.4 dB goal. The per-sample errors
-are in build/mismatch/loop15/spec/values.csv of that run, which is not kept, and are not listed
-here. The offset bench read sigma 0.343 dB over its ten CI samples on commit 6fdd593. The
-100-sample offset bench run, loop23 and loop29 with 6 samples, loop15 at the slow and fast
-corners, the model bench with 3 samples and drift with 50 samples were not run on this
-circuit. The sections below describe the single-pair core.
+### Budget
 
+| source | twelve units (cc22976) | now (ce4ee17) | 24 units, ce4ee17 | allowance for 0.3 dB |
+|---|---|---|---|---|
+| npn13G2 arrays | 4.26 mV | 4.26 mV | 3.01 mV | 3.2 mV |
+| adder op-amp | 1.80 mV | 1.80 mV | 1.80 mV | 2.0 mV |
+| integrator op-amp | 2.60 mV | 1.43 mV | 1.43 mV | 1.6 mV |
+| R_f (rhigh) | 0.53 mV | 0.53 mV | 0.55 mV | 0.8 mV |
+| adder resistors | 0.33 mV | 0.33 mV | 0.35 mV | 0.5 mV |
+| emitter sinks | 0.27 mV | 0.27 mV | 0.27 mV | 0.5 mV |
+| bias line (IBIAS mirror, PMOS line) | 0.033 mV | 0.030 mV | 0.028 mV | 0.3 mV for these six |
+| VB replica and follower | 0.012 mV | 0.012 mV | 0.012 mV | |
+| pedestal reference | 0.5 uV | under 0.1 uV | under 0.1 uV | |
+| pedestal replica and its sink | 0.3 uV | under 0.1 uV | under 0.1 uV | |
+| R_int, R_set, loop-filter switches, TXEN inverters | 0 | 0 | 0 | |
+| V_APC follower, its sink and gate switches | 0 | 0 | 0 | |
+| reserve for redraws and extracted blocks | | | | 1.1 mV |
+| root sum of squares | 5.35 mV | 4.89 mV | 3.85 mV | 4.4 mV |
+| sigma of the error at 15 dBm | 0.32 dB | 0.29 dB | 0.23 dB | 0.265 dB |
 
-`make mismatch` was run once on commit f72cb8e, with the detector core extracted from its
-layout and every other block as schematic: drift at the typical corner with 50 fixed-seed
-samples, and loop15 at the typical corner with 10. The worst, mean and sigma rows are those
-of sweeps/mismatch.toml, computed by signoff over the samples. The drift run uses the bias
-cell, the core and the op-amp only, which commit f72cb8e left as they were in 5999880.
-Wall time was 19.5 minutes for drift and 10.8 minutes for loop15, on four cores each
-(75.5 and 39.4 CPU minutes).
+Each column is one run of the budget bench at typical, 37 CPU seconds
+(`signoff sim sweeps/offset_budget.toml offset_budget --corner tt --samples 0 --schematic`).
+The first column simulates the cells of commit cc22976, the second those of commit ce4ee17,
+and the third commit ce4ee17 with 24 units a side in a trial copy of the core's schematic,
+which is not committed. The extracted core of commit ce4ee17 gives the second column to every
+printed digit, because the budget is a DC figure. The dB row converts at 16.7 mV/dB (16.9 for
+24 units). The capacitors draw no DC error and are left out, and the samples, which keep
+their draws, match the budget bench without them.
 
-## Drift
+The arrays are the largest source. The PDK draws one area factor agauss(1, 0.1) per npn13G2
+instance, and V_A moves by 104.8 mV per unit of ln(A_ref/A_rect), because G_eff n_F phi is
+3.98 times 26.33 mV (a nominal run with every reference unit at Nx=1.1 read V_A 9.99 mV lower).
+With n units a side the sigma is 104.8 mV times 0.1 sqrt(2/n), 4.28 mV for twelve and 3.03 mV
+for 24. In the 60 samples with the arrays' mismatch alone, V_A followed 131.36 mV - 104.1 mV
+ln(A_ref/A_rect) within 0.03 mV rms, sample by sample.
 
-| figure | nominal | mean | sigma | worst | limit |
-|---|---|---|---|---|---|
-| drift at 0 dBm | -0.020 dB | -0.034 dB | 0.016 dB | -0.086 dB (sample 48) | +-0.5 dB |
-| drift at -15 dBm | +0.131 dB | +0.234 dB | 0.128 dB | +0.616 dB (sample 48) | +-1.5 dB |
+Within the op-amps the input pairs and mirrors are the whole share:
 
-Every sample meets the specification's limits. All 50 samples at 0 dBm lie within the
-+-0.25 dB stretch limit. At -15 dBm one sample of 50 lies outside +-0.5 dB. The spread at
--15 dBm comes from the npn13G2 pair. The kit draws the saturation current of each instance
-with a 10% sigma, whatever its size, so the pair's V_BE difference moves by about 3.5 mV
-(sigma) and carries a PTAT part, which the 19 mV/dB slope at -15 dBm reads as drift.
+- Adder op-amp: XM1 and XM2 give 1.06 mV each at V_A. Of each, 0.97 mV comes from V_T
+  (0.19 mV at the input, times 1 + G) and 0.40 mV from the PDK's 3 nm draw of L, which moves
+  V_A by 134 mV per um at L = 3 um.
+- Integrator op-amp, twelve-unit core: the 40u/1u mirror in weak inversion counted 1.5 times
+  its own V_T spread at the input and gave 2.3 of the 2.6 mV. With the 10u/4u mirror it counts
+  0.52 times, and the pair (0.81 mV a device, 0.38 mV of it from the draw of L) now sets the
+  1.43 mV.
 
-## Loop at 15 dBm
+### No missing source
 
-| figure | nominal | mean | sigma | worst | limit |
-|---|---|---|---|---|---|
-| PA output error | +0.005 dB | -0.62 dB | 1.86 dB | -3.54 dB (sample 10) | +-1.5 dB |
-| settling from TXEN | 3.49 us | 8.47 us | 5.83 us | 13.99 us (5 samples) | 10 us |
-| excursion above target | 0.005 dB | 0.42 dB | 0.62 dB | 1.84 dB (sample 7) | 1 dB |
-| pedestal, V_APC 0.5 us after TXEN | 0.798 V | 0.801 V | 0.019 V | 0.832 V (sample 7) | 0.70 to 0.90 V |
+An earlier estimate left about 3.3 mV without a source, from a total near 6.4 mV (0.382 dB over
+30 loop15 samples and 0.398 dB over 30 offset-bench samples on another seed) against 5.4 mV of
+known sources. Two things make up that gap, and no device outside the old groups contributes:
 
-| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| error (dB) | -0.02 | -2.65 | +0.88 | +0.76 | +0.74 | -0.01 | +1.84 | -2.87 | -1.33 | -3.54 |
+- The integrator op-amp gives 2.60 mV, not 2.2 mV, and with it the rest of the circuit reaches
+  3.24 mV, not 3.0 mV.
+- The 30 seeds of the loop15 run drew their array term (4.41 mV sigma over those samples) and
+  the rest (3.30 mV) with a sample correlation of +0.24, which adds 6.9 mV2. The point bench on
+  the extracted core reads 6.11 mV over those seeds and 5.27 mV over seeds 1 to 100 (95%
+  interval 4.63 to 6.12 mV), against 5.35 mV from the budget.
 
-Four of the ten samples miss the +-1.5 dB limit of the 15 dBm row, and five never enter the
-1 dB band within the 15 us run (13.99 us is the end of the run, a lower bound). The
-specification holds this row with nominal devices and no trim, which the loop meets at every
-corner, so this is not a miss of a binding row. It is a weakness of the design as built, and
-it stands in signoff/pending.
+The budget's 5.35 mV is 0.33 dB at the 16.3 mV/dB of the part as it was centred then. A true
+sigma of 0.33 dB reads 0.382 dB or more over 30 samples about one time in ten, and 0.398 dB
+about one time in twenty.
 
-The cause is the offset at V_A. At 15 dBm the loop holds V_A at 0.125 V, only about 76 mV
-above the adder's zero-input output G phi ln N, and the detector is square-law there, so
-1 dB is about 19 mV and an offset of -30 mV costs more than 2 dB. A DC bench of the core,
-bias and adder with 20 mismatch samples at typical (schematic, commit bfdb7c6, not kept) gave
-these sigmas:
+### Levers
 
-| source | sigma | at V_A |
+| change | offset at V_A | error sigma at 15 dBm | CPU |
+|---|---|---|---|
+| 24 npn13G2 units a side, drawn elsewhere | arrays 4.26 to 3.01 mV | 0.32 to 0.26 dB with the old integrator op-amp | offset bench 61.4 to 73.7 CPU s on the schematic core; the extraction loses the 24 ring dummies, which should pay for it (not measured) |
+| integrator op-amp mirror 40u/1u to 10u/4u, XM5 320u/1u to 80u/4u | 2.60 to 1.43 mV | 0.26 to 0.23 dB with 24 units | loop15 at tt 409.4 to 409.7 CPU s (extracted core) |
+| emitter sinks, not changed | 0.27 mV | under 0.005 dB | none |
+| adder op-amp, not changed here | 1.80 mV | halving it would give 3.52 mV, 0.21 dB | |
+
+The integrator op-amp's input pair stays at 40u/1u, because its gate charge is what kicks V_P
+at the TXEN edge (design notes, "Set-point kick at the TXEN edge"). The mirror is off the input
+nodes, and XM5 keeps eight mirror fingers at eight times their current, so the systematic
+offset went from -0.104 to -0.006 mV. The op-amp's phase margin fell by about 20 deg and the
+pedestal loop's by about 16 deg, and both stay above the 45 deg rows. The figures after are
+from single benches with the core extracted on commit ce4ee17. Those before are from the
+design notes ("Set-point kick at the TXEN edge") for the margins, from the CI run of commit
+4d0a062 for the fast corner and the step, and from loop15 on commit cc22976 for the rest.
+
+| figure | before | after |
 |---|---|---|
-| V_DET - V_REF (HBT pair, emitter sinks, VB followers) | 3.2 mV | about 13 mV (times G) |
-| adder op-amp input offset | 1.8 mV | about 9 mV (times 1 + G) |
-| integrator op-amp input offset | 2.6 mV | 2.6 mV (V_A follows VSET plus it) |
-| V_A of the adder in all | | 15 mV |
+| integrator phase margin, tt / slow / fast | 97.2 / 102.1 / 93.1 deg | 77.2 / 82.0 / 72.3 deg |
+| pedestal loop phase margin, tt / slow / fast | 88.0 / 91.6 / 84.6 deg | 72.2 / 76.0 / 68.0 deg |
+| pedestal_15dbm, tt / fast | 0.800 / 0.742 V | 0.799 / 0.740 V |
+| settling at 15 dBm, tt / fast | 3.37 / 4.18 us | 3.36 / 4.18 us |
+| overshoot of the 1 dB step, tt / fast | 1.96 / 5.06% | 1.92 / 5.01% |
+| PA output error at 15 dBm, tt | -0.118 dB | -0.111 dB |
 
-Of the first line, the V_BE difference of the pair alone is 3.5 mV and the two VB followers
-differ by 1.1 mV.
+The sinks are left as they are, since no resize can move the total by more than 0.01 mV.
+The adder op-amp is the largest source after the arrays, and the draw of its pair's length
+gives 0.40 mV of each device's 1.06 mV.
 
-The HBT pair dominates. Since the kit's spread does not shrink with emitter area, only
-separate unit devices in parallel average it. Two changes were tried on the same DC bench
-(schematic, 20 samples, not kept): four unit npn13G2s on each side took the pair's V_BE
-difference from 3.5 to 2.0 mV, and the op-amp's input pair and mirror at four times their
-area (80/2 um) took both op-amp offsets to 1.1 mV. Together they brought V_A from 15 to
-11 mV only, because the two VB followers (1.1 mV) and the emitter sinks then dominate
-V_DET - V_REF. A further cut needs the followers and sinks enlarged as well, and the core
-drawn again. None of these changes is made yet.
+### Estimate and measurement for the integrated circuit
 
-## Offset bench at 15 dBm
+With 24 units a side and the integrator op-amp of commit ce4ee17 the budget gives 3.85 mV,
+0.23 dB at 16.9 mV/dB. A 100-sample reading near 0.23 dB has its 95% bound at 0.26 dB, inside
+0.3 dB. With the mean centred, a ten-sample sigma reads above 0.4 dB about once in 800 draws,
+and about 1 part in 70,000 lies outside +-1 dB. No architecture change is needed for 0.3 dB.
 
-A loop15 run costs about 3.4 CPU minutes a sample, too much for CI over many samples. The
-offset bench (benches/offset15.sp, measured by measure.offset) gives the loop's static error at
-15 dBm in about 45 CPU seconds a sample (3.1 us of carrier), from the same devices. It includes
-the whole sispac cell through the same DUT lines as the loop benches (benches/lib/dut.inc), so
-the kit expands the same instances in the same order and a seed draws the same devices as in
-loop15. The PA is
-replaced by rf_source, VAPC is loaded by 10 kohm || 20 pF, and TXEN is held low.
+The offset bench measured it over 30 samples at typical, with the core as a schematic of 24
+units a side in a trial copy of commit 1fcbd15 and a VSET table taken from that schematic's
+own detector sweep (`signoff sim sweeps/datasheet.toml detsweep --corner tt --samples 0
+--schematic`, then `signoff sim signoff/sispac.toml offset15 --corner tt --samples 30
+--schematic`, about 75 CPU seconds a sample). It read a sigma of 0.201 dB (95% interval 0.160
+to 0.271 dB), a mean of +0.058 dB and a worst sample of +0.510 dB, at a slope of 16.87 mV/dB. These 30 draws spread the offset
+at V_A by 3.43 mV, against 3.85 mV for the population, and the budget bench's sensitivities
+applied to the same draws predict 3.44 mV, within 0.08 mV rms sample by sample. The 100-sample
+run was not made on this circuit, and the 24-unit core is neither drawn nor extracted here.
+
+## Centring at 15 dBm
+
+The nominal part read -0.118 dB in loop15 and -0.136 dB on the offset bench at typical (CI run
+of commit 4d0a062, extracted core). The VSET table was the cause. The detector sweep held each
+1 dB plateau for 0.4 us and read it over its last 0.2 us, while the detector and adder overshoot
+a 1 dB step by about 1.5% near 0.55 us and come within 0.05 mV of their end value only 0.8 us
+after it. The table read the curve 2.1 to 2.3 mV low at -15 dBm, 0.13 dB, and about 0.1 dB low
+at 23 and 29 dBm. The integrator op-amp's systematic offset added 0.006 dB.
+
+The sweep now holds each plateau for 0.8 us and reads its last 0.1 us. It prints each plateau's
+move over that 0.1 us against the 0.1 us before, and the table generator refuses a 27 C plateau
+that moved by more than 0.01 dB. The sweep reads -0.077 mV at -15 dBm (0.004 dB) and at most
+0.005 dB at any level. A plateau of 1.6 us from -16 to -15 dBm settled at 129.35 mV, and the
+offset bench's -15 dBm plateau reads 129.37 mV, which a table from the old sweep read as
+127.22 mV. The sweep now costs 1142 CPU seconds for its three temperatures (15 us each, against
+8.2 us before). It runs outside CI.
+
+| figure, tt, extracted core, commit ce4ee17 | table of commit 4d0a062 | table from the fixed sweep |
+|---|---|---|
+| vset15 / vset23 / vset29 | 0.12722 / 0.38362 / 0.86069 V | 0.12940 / 0.38955 / 0.87330 V |
+| offset bench error at 15 dBm | -0.130 dB | +0.002 dB |
+| loop15 PA output error | -0.111 dB | +0.022 dB |
+| loop23 PA output error | -0.096 dB (commit 4d0a062) | +0.020 dB |
+
+The table from the fixed sweep is not committed, because it is taken again on the final
+circuit (`make vset`). The runs were `signoff sim sweeps/datasheet.toml detsweep --corner tt
+--samples 0` on commit 7c9002b, then the offset bench, loop15 and loop23 with that table on a
+copy of commit 1fcbd15.
+
+## Offset bench
+
+The offset bench (benches/offset15.sp, measured by measure.offset) gives the loop's static
+error at 15 dBm for one sample in 70 CPU seconds on the extracted core. It includes the whole
+sispac cell through the same DUT lines as the loop benches (benches/lib/dut.inc), so the PDK
+expands the same instances in the same order and a seed draws the same devices as in loop15.
+The PA is replaced by rf_source, VAPC is loaded by 10 kohm || 20 pF, and TXEN is held low.
 
 With TXEN low, R_int is open and the integrator op-amp is closed through the pedestal replica.
 In the settled loop R_int carries no current, so the op-amp's (-) input sits at V_A and its (+)
 input at VSET. The loop therefore settles where V_A equals VSET15 plus the input difference
 V(-) - V(+) that the op-amp needs to hold its output, and the bench reads that difference at the
-op-amp's own pins. The common mode differs (0.76 V on the pedestal reference here, 0.125 V in the
-loop), and so does the output level. The comparison below bounds the effect: over samples with
-integrator offsets from -4.5 to +2.3 mV (up to 0.28 dB), bench and loop agree within 0.01 dB,
-so the reading is right to about 0.2 mV.
+op-amp's own pins. The common mode differs (0.76 V on the pedestal reference here, 0.125 V in
+the loop), and so does the output level. Over samples with integrator offsets from -4.5 to
++2.3 mV, bench and loop agree within 0.01 dB (below), so the reading is right to about 0.2 mV.
 
-The RF level steps through 2 dB plateaus from -21 to -9 dBm. The first plateau (0.8 us) also holds
-the rise from no carrier, and the plateaus shorten from 0.5 us at -19 dBm to 0.3 us at -9 dBm,
-because the adder settles slowest near its lowest output. V_A is averaged over the last 20 ns of
-each plateau (36 carrier periods). The figures are:
+The RF level steps through 2 dB plateaus from -19 to -11 dBm. The first plateau (0.8 us) also
+holds the rise from no carrier, and each later one lasts 0.5 us. V_A is averaged over the last
+20 ns of each plateau (36 carrier periods). The figures are:
 
 | figure | meaning |
 |---|---|
@@ -120,113 +188,112 @@ each plateau (36 carrier periods). The figures are:
 | slope_mv_per_db | local slope of V_A at -15 dBm |
 
 The level is found on a cubic through the four plateaus nearest the crossing, inside the
-bracketing pair, so no fixed slope enters. The measurement fails if V_A does not rise with the
-level, if the target lies outside the plateaus' range, or if a plateau that a figure reads
-still changes by more than 0.05 dB between its last two 20 ns windows. The plateaus were checked
-against a nominal run with 0.5 us plateaus in 1 dB steps, whose end values they match within
-0.21 mV (about 0.01 dB). Where the adder is slowest, in samples with V_A far below nominal,
-the last two windows still differed by up to 0.032 dB on an earlier cut with 0.3 us plateaus,
-and those samples still matched loop15 within 0.01 dB. The 2 dB steps keep the cubic's error
-below 0.02 dB on a square-law curve, where straight lines would miss by about 0.1 dB. Raising the
-largest time step from 50 to 100 ps lowered V_A by up to 1.8 mV and saved no time, so the bench
-keeps loop15's 50 ps.
+bracketing pair, so no fixed slope enters. The 2 dB steps keep the cubic's error below 0.02 dB
+on a square-law curve, where straight lines would miss by about 0.1 dB. The measurement fails
+if V_A does not rise with the level, if the target lies outside the plateaus' range, or if a
+plateau that a figure reads still changes by more than 0.05 dB between its last two 20 ns
+windows. Raising the largest time step from 50 to 100 ps lowered V_A by up to 1.8 mV and saved
+no time, so the bench keeps loop15's 50 ps.
 
-The range covers errors of +-6 dB, about 5 sigma on today's circuit. A sample beyond it fails
-instead of being extrapolated.
+The range covers errors of +-4 dB, about 17 sigma on the 24-unit circuit, and a sample beyond
+it fails instead of being extrapolated. It was -21 to -9 dBm before commit 1fcbd15. Every
+crossing within +-2 dB reads the same four plateaus on both ranges, and the two benches agree
+on the extracted core at typical (the nominal runs on commit ce4ee17, the ten samples on the
+cells of commit cc22976):
 
-The configuration holds the sigma over ten samples at typical to 0.4 dB, and the worst of them
-to +-1.5 dB as a stretch row. Both rows are sample rows, and `signoff sim` ran the ten samples
-alone with no nominal run, about 7 CPU minutes. We expect a whole `signoff run` to add no corner
-runs for this bench, which has not been checked with a full run. `make mismatch-offset15` runs
-100 samples (mean, sigma, worst, and the share outside +-1.5 dB as the mean of miss_1p5db),
-about 75 CPU minutes. It has not been run yet.
+| figure | -21 to -9 dBm | -19 to -11 dBm |
+|---|---|---|
+| nominal error, commit ce4ee17 | -0.1305 dB | -0.1303 dB |
+| CPU of one run | 94.8 s | 70.5 s |
+| sigma over samples 1 to 10 | 0.3429 dB | 0.3426 dB |
+| worst of samples 1 to 10 | -0.8348 dB | -0.8342 dB |
+| largest difference of one sample | | 0.0008 dB |
 
-## Offset bench against loop15
+The old range reproduced the CI's 0.343 dB for the same ten seeds. The configuration holds the
+sigma over ten samples at typical to 0.4 dB, and the worst of them to +-1.5 dB as a stretch row.
+`make mismatch-offset15` runs 100 samples (mean, sigma, worst, and the share outside +-1.5 dB).
+
+### Offset bench against loop15
 
 Both benches were run at typical with the same ten seeds, on commit cdaf62c for loop15 and on
-commit 4d21986 for the offset bench (the same circuit), every block as schematic:
+commit 4d21986 for the offset bench (the single-pair circuit), every block as schematic. An
+operating point of the two decks of sample 3 at t = 0 gives the same voltage on all 88 nodes
+inside sispac within 60 pV. All ten loop samples settled to within 0.01 dB over their last two
+0.5 us windows.
 
-```
-signoff sim sweeps/mismatch.toml loop15 --corner tt --samples 10 -j 3 --schematic --out build/check/loop15
-signoff sim signoff/sispac.toml offset15 --corner tt --samples 10 --schematic -j 2 --out build/check/rows
-signoff sim signoff/sispac.toml offset15 --corner tt --samples 0 --schematic -j 1 --out build/check/nominal
-```
-
-Each sample's run folder holds `.option seed=k` in both decks, with the same sispac subcircuit and
-cell netlists. An operating point of the two decks of sample 3 at t = 0, where neither has a
-carrier yet, gives the same voltage on all 88 nodes inside sispac within 60 pV, while samples 3
-and 4 differ by up to 51 mV. The same check on loop15 with the restructured harness also agrees
-within 20 pV.
-
-A sample counts as settled when the PA output over the last two 0.5 us windows of the loop run
-changes by less than 0.01 dB. All ten settled. Samples 1, 8, 9 and 10 end outside the 1 dB band,
-so measure.loop reports their settling time as the end of the run, but their outputs are static.
-
-| seed | loop15 error | offset bench error | difference | integrator offset | settled |
-|---|---|---|---|---|---|
-| none (nominal) | -0.071 dB | -0.076 dB | -0.005 dB | -0.11 mV | yes |
-| 1 | +1.402 dB | +1.394 dB | -0.009 dB | -1.15 mV | yes |
-| 2 | +0.433 dB | +0.425 dB | -0.008 dB | -1.71 mV | yes |
-| 3 | -0.287 dB | -0.292 dB | -0.005 dB | -1.40 mV | yes |
-| 4 | -0.669 dB | -0.671 dB | -0.003 dB | +1.01 mV | yes |
-| 5 | +0.995 dB | +0.991 dB | -0.004 dB | -4.47 mV | yes |
-| 6 | +0.977 dB | +0.971 dB | -0.006 dB | -1.51 mV | yes |
-| 7 | +0.212 dB | +0.205 dB | -0.007 dB | +1.87 mV | yes |
-| 8 | +1.310 dB | +1.302 dB | -0.009 dB | +2.34 mV | yes |
-| 9 | +1.211 dB | +1.203 dB | -0.008 dB | -1.76 mV | yes |
-| 10 | -2.238 dB | -2.235 dB | +0.003 dB | -1.25 mV | yes |
-
-Every sample agrees within 0.01 dB, against the 0.2 dB required, so the bench was not changed
-for agreement. The sample number is the seed. Over the ten samples the offset bench gives a
-sigma of 1.14 dB and a worst sample of -2.24 dB (sample 10), as does loop15. The loop errors
-here differ from those of the first table, which simulated the extracted core.
-
-## Offset budget at 15 dBm
-
-Each source was run alone on the offset bench, with mm_ok=0 on every other kit resistor and
-transistor, 20 samples a source at typical, schematic, on patched copies of commit 2702a3f kept
-outside the repository (`signoff sim signoff/sispac.toml offset15 --corner tt --samples 20
---schematic`). That cut of the bench had plateaus up to 0.1 us shorter below -11 dBm, and its
-plateaus were read with the settling check off. The capacitors kept their mismatch, which has
-no DC effect. Turning instances off changes the draws of the others, because the kit then skips
-their random draw, so these runs are independent samples of each source and not the devices of
-the full run. The shares are therefore taken from the sigmas, which do not depend on which
-draws they hold. The V_A column is the sigma of V_A at -15 dBm, and for the integrator op-amp
-the sigma of its input difference. The measured slope at 15 dBm is 16.3 mV/dB at nominal and
-16.0 to 16.3 mV/dB over the ten samples of the comparison.
-
-| source | V_A sigma | error sigma | share of variance |
+| seed | loop15 error | offset bench error | integrator offset |
 |---|---|---|---|
-| npn13G2 pair | 15.7 mV | 0.96 dB | 60% |
-| adder op-amp | 12.3 mV | 0.73 dB | 36% |
-| emitter sinks | 2.3 mV | 0.14 dB | 1.3% |
-| VB followers | 2.2 mV | 0.14 dB | 1.2% |
-| integrator op-amp | 2.2 mV | 0.14 dB | 1.2% |
-| R_f (rhigh) | 1.2 mV | 0.07 dB | 0.3% |
-| adder resistors | 0.2 mV | 0.01 dB | under 0.1% |
-| root sum of squares | 20.4 mV | 1.23 dB | |
+| none | -0.071 dB | -0.076 dB | -0.11 mV |
+| 1 | +1.402 dB | +1.394 dB | -1.15 mV |
+| 2 | +0.433 dB | +0.425 dB | -1.71 mV |
+| 3 | -0.287 dB | -0.292 dB | -1.40 mV |
+| 4 | -0.669 dB | -0.671 dB | +1.01 mV |
+| 5 | +0.995 dB | +0.991 dB | -4.47 mV |
+| 6 | +0.977 dB | +0.971 dB | -1.51 mV |
+| 7 | +0.212 dB | +0.205 dB | +1.87 mV |
+| 8 | +1.310 dB | +1.302 dB | +2.34 mV |
+| 9 | +1.211 dB | +1.203 dB | -1.76 mV |
+| 10 | -2.238 dB | -2.235 dB | -1.25 mV |
 
-The root sum of squares, 1.23 dB, agrees with the 1.14 dB sigma of the ten full samples within the
-spread of a ten-sample sigma. The adder op-amp carries more than the 9 mV (1.8 mV times 1 + G)
-that the DC bench found at zero RF, where the adder sits near its output floor. The offset
-bench's figures replace those of the DC bench above.
+Every sample agrees within 0.01 dB.
 
-A goal of 0.4 dB sigma is 6.5 mV at V_A, and the table converts at 16.3 mV/dB. The planned values scale today's figures by the redesign
-under way: twelve separate units a side for the pair, one VB follower for both arrays (its offset
-is then common to both sides), two parallel rhigh units a side for R_f, and the emitter sinks and
-the op-amps' input pair and mirror at four times their area, taken here to halve their share.
+## Budget benches
 
-| source | today | planned | allowance |
+Two benches of sweeps/offset_budget.toml serve the budget, and no row reads them.
+
+The point bench (benches/offset_point.sp, measured by measure.offset_point) is the offset
+bench with the RF held at -15 dBm from the start for 1.2 us. It reads V_A and the integrator
+difference in 35 CPU seconds (extracted core) and prints offset_mv, V_A less VSET15 and the
+integrator difference. It fails if V_A still moves by more than 0.05 mV between its last two 50 ns
+windows. It keeps the offset bench's DUT lines, so a seed draws the same devices. Over 100
+samples with the arrays' mismatch off, the offset bench read V_A 0.409 mV above the point
+bench with a spread of 0.014 mV (largest difference from that 0.044 mV), and the same integrator
+difference within 0.001 mV. The offset bench's plateaus come from below and its -15 dBm plateau
+still rises in its last 40 ns, while the point bench comes from an overshoot and is flat after
+1.2 us. The offset bench's err_db follows the point bench's offset with 0.005 dB rms about a
+straight line, at 0.0614 dB per mV there (16.3 mV/dB, schematic, old table).
+
+The budget bench (measure.offset_budget, a command bench) sets every draw to its nominal value
+and runs the DUT at DC with TXEN low. The rectifier units' area is raised until V_A reaches
+VSET15 with no carrier, which moves the rectifier's emitter as the rectified term does at a
+constant emitter current (area 2.2 at typical). The bench then alters each device's draw alone
+(V_T, current factor, W and L of each MOS, sheet resistance, W and L of each resistor, area of
+each HBT), reads the change of the offset at V_A, and combines the sensitivities with the PDK's
+sigmas into one sigma a group. A device that belongs to no group fails the bench. It writes
+each sensitivity and sigma to offset_budget.csv.
+
+The recorded runs were made on copies of the tree kept under build/, with mm_ok=0 on the
+groups whose mismatch was to be off:
+
+| run | samples | result | CPU |
 |---|---|---|---|
-| npn13G2 pair | 15.7 mV | 4.5 mV | 4.5 mV |
-| adder op-amp | 12.3 mV | 6.2 mV | 3.8 mV |
-| emitter sinks | 2.3 mV | 1.2 mV | 1.2 mV |
-| VB followers | 2.2 mV | about 0 | 0.5 mV |
-| integrator op-amp | 2.2 mV | 1.1 mV | 1.1 mV |
-| R_f (rhigh) | 1.2 mV | 0.8 mV | 0.8 mV |
-| adder resistors | 0.2 mV | 0.2 mV | 0.3 mV |
-| root sum of squares | 20.4 mV (1.25 dB) | 7.9 mV (0.49 dB) | 6.2 mV (0.38 dB) |
+| offset bench, arrays' mismatch off, schematic, cells of cc22976 | 100 | err sigma 0.204 dB (95% interval 0.180 to 0.238), V_A 2.09 mV, integrator 2.45 mV, worst -0.742 dB | about 90 CPU s a sample |
+| point bench, same copy | 100 | offset 3.33 mV (95% interval 2.92 to 3.87 mV) | about 35 CPU s a sample |
+| point bench, arrays' mismatch alone, schematic | 60 | 4.72 mV, from draws whose ln(A_ref/A_rect) spread 0.0454 against 0.0408 expected | about 35 CPU s a sample |
+| point bench, whole circuit, extracted core, cells of cc22976 | 100 | 5.27 mV (95% interval 4.63 to 6.12 mV) | about 35 CPU s a sample |
+| budget bench, each column of the budget | nominal | the budget table | 37 CPU s |
 
-The planned circuit misses the goal by the adder op-amp. Its offset must fall to about 3.8 mV at
-V_A, about 0.75 mV at its input, a third of today's, which needs about ten times the area of the
-input pair and mirror if they carry the whole offset.
+The commands were `signoff sim signoff/sispac.toml offset15 --corner tt --samples 100
+--schematic` and `signoff sim sweeps/offset_budget.toml offset_point --corner tt --samples N`
+(with --schematic where named), run in those copies with the benches of commit 64d9810.
+
+## Single pair
+
+The arrays replace a single npn13G2 pair, whose mismatch the loop could not hold. On the single
+pair (commit f72cb8e, extracted core, typical) loop15 read a sigma of 1.86 dB over ten samples,
+with four of them outside +-1.5 dB, and the offset bench's budget (20 samples a source, commit
+2702a3f, schematic) gave:
+
+| source | V_A sigma | error sigma |
+|---|---|---|
+| npn13G2 pair | 15.7 mV | 0.96 dB |
+| adder op-amp, 40u/1u pair | 12.3 mV | 0.73 dB |
+| emitter sinks | 2.3 mV | 0.14 dB |
+| VB followers, one a side | 2.2 mV | 0.14 dB |
+| integrator op-amp | 2.2 mV | 0.14 dB |
+| R_f | 1.2 mV | 0.07 dB |
+
+The PDK draws the saturation current of each instance with a 10% sigma whatever its size, so
+only separate units in parallel average the pair's V_BE difference. The same draw made the
+drift at -15 dBm spread by 0.128 dB sigma over 50 samples of the single pair, against 0.057 dB
+over ten samples of the arrays on another seed.
