@@ -18,7 +18,7 @@ XMN_f ef vbs vss vss sg13_hv_nmos w=64u l=8u ng=8 ; 48 uA
 
 * VB REPLICA
 * 30 uA through a follower replica, one npn13G2 and the 0.45 V drop. The arrays run
-* 2.5 and 4 uA a unit, so the emitters sit about phi ln 12 (64 mV at 27 C) above the
+* 1.25 and 2 uA a unit, so the emitters sit about phi ln 24 (82 mV at 27 C) above the
 * drop, which the sinks take as headroom.
 XMP_v vbg vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=3 ; 3 PMOS units, 30 uA
 XMN_g vbg vbg vbx vss sg13_hv_nmos w=100u l=1u ng=10 ; 3 uA a finger, weak inversion

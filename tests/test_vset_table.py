@@ -1,4 +1,5 @@
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -131,16 +132,45 @@ def test_empty_output():
         parse("")
 
 
-def fake_run(returncode, stdout, commands=None):
-    def run(command, **options):
+def fake_run(returncode, log_text, commands=None):
+    """A sweep that writes log_text into its run log, or no log where log_text is None."""
+    def run(command, cwd, **options):
         if commands is not None:
             commands.append(command)
-        return subprocess.CompletedProcess(command, returncode, stdout=stdout, stderr="")
+        if log_text is not None:
+            log = Path(cwd) / vset_table.RUN_LOG
+            log.parent.mkdir(parents=True, exist_ok=True)
+            log.write_text(log_text)
+        return subprocess.CompletedProcess(command, returncode, stdout="summary", stderr="")
     return run
+
+
+def test_sweep_without_a_log_writes_nothing(monkeypatch, tmp_path):
+    output = tmp_path / "vset.inc"
+    monkeypatch.setattr(vset_table, "ROOT", tmp_path)
+    monkeypatch.setattr(vset_table, "OUTPUT", output)
+    monkeypatch.setattr(vset_table.subprocess, "run", fake_run(0, None))
+    with pytest.raises(SystemExit, match="no log"):
+        vset_table.main([])
+    assert not output.exists()
+
+
+def test_stale_log_is_not_read(monkeypatch, tmp_path):
+    output = tmp_path / "vset.inc"
+    stale = tmp_path / vset_table.RUN_LOG
+    stale.parent.mkdir(parents=True)
+    stale.write_text(sweep_output())
+    monkeypatch.setattr(vset_table, "ROOT", tmp_path)
+    monkeypatch.setattr(vset_table, "OUTPUT", output)
+    monkeypatch.setattr(vset_table.subprocess, "run", fake_run(0, None))
+    with pytest.raises(SystemExit, match="no log"):
+        vset_table.main([])
+    assert not output.exists()
 
 
 def test_failed_sweep_writes_nothing(monkeypatch, tmp_path):
     output = tmp_path / "vset.inc"
+    monkeypatch.setattr(vset_table, "ROOT", tmp_path)
     monkeypatch.setattr(vset_table, "OUTPUT", output)
     monkeypatch.setattr(vset_table.subprocess, "run", fake_run(1, sweep_output()))
     with pytest.raises(SystemExit, match="exited with 1"):
@@ -150,6 +180,7 @@ def test_failed_sweep_writes_nothing(monkeypatch, tmp_path):
 
 def test_garbled_sweep_writes_nothing(monkeypatch, tmp_path):
     output = tmp_path / "vset.inc"
+    monkeypatch.setattr(vset_table, "ROOT", tmp_path)
     monkeypatch.setattr(vset_table, "OUTPUT", output)
     monkeypatch.setattr(vset_table.subprocess, "run", fake_run(0, "va_p27_m16 = 0.1\n"))
     with pytest.raises(SystemExit, match="missing"):

@@ -7,7 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = ["signoff", "sim", "sweeps/datasheet.toml", "detsweep", "--corner", "tt",
-           "--samples", "0"]
+           "--samples", "0", "--out", "build/vset"]
+# signoff's summary line shortens a long list of figures, so the run's own log is read
+RUN_LOG = Path("build/vset/spec/detsweep/tt/run.log")
 OUTPUT = ROOT / "benches" / "lib" / "vset.inc"
 
 # Coupler and tap loss between the PA and RFIN
@@ -96,14 +98,20 @@ def main(arguments=None):
     schematic = "--schematic" in arguments
     command = COMMAND + ["--schematic"] if schematic else COMMAND
 
+    log = ROOT / RUN_LOG
+    if log.exists():
+        log.unlink()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         sys.stderr.write(result.stdout + result.stderr)
         sys.exit(f"vset_table: {' '.join(command)} exited with {result.returncode}")
+    if not log.is_file():
+        sys.exit(f"vset_table: the sweep left no log at {RUN_LOG}")
+    text = log.read_text(errors="replace")
     try:
-        levels = parse(result.stdout)
+        levels = parse(text)
     except TableError as error:
-        sys.stderr.write(result.stdout)
+        sys.stderr.write(text[-2000:])
         sys.exit(f"vset_table: {error}")
     OUTPUT.write_text(table(levels, schematic))
     print(f"vset_table: wrote {OUTPUT.relative_to(ROOT)}")
