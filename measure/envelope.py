@@ -18,7 +18,9 @@ BENCHES = ROOT / "benches"
 
 TARGETS = (15, 23, 29)
 MODEL_STOP = 15e-6
-TRANSISTOR_STOP = {15: 10e-6, 23: 5e-6, 29: 5e-6}
+# TXEN rises at 0.5 us. The 15 dBm loop enters its band by 4.2 us at the fast corner and
+# 5.9 us in the worst mismatch sample, and the last 1 us is the averaging window.
+TRANSISTOR_STOP = {15: 7.5e-6, 23: 4e-6, 29: 4e-6}
 LIMIT_MARGIN = 0.01  # V
 LOG_TAIL = 15
 
@@ -64,7 +66,7 @@ def transistor_deck(header, netlist, target, stop):
             + includes(header, netlist, ROOT / "cells" / "sispac.spice",
                        BENCHES / "lib" / "pa.sp", BENCHES / "lib" / "vset.inc")
             + f".param vtarget={{vset{target}}} tstop={stop:g}\n"
-            + includes(BENCHES / "lib" / "harness.inc",
+            + includes(BENCHES / "lib" / "dut.inc",
                        BENCHES / "envelope" / "transistor_loop.inc") + ".end\n")
 
 

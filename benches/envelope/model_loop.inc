@@ -1,8 +1,9 @@
 * ENVELOPE MODEL LOOP
-* TXEN rises at 1 us through the harness's 1 kohm and 10 ns edge.
+* TXEN rises at 0.5 us through the harness's 1 kohm and 10 ns edge, as in the
+* transistor loop.
 
 * TXEN AND VSET
-vtxen txen_s 0 pwl(0 0 1u 0 1.01u {vdd})
+vtxen txen_s 0 pwl(0 0 0.5u 0 0.51u {vdd})
 rtxen txen_s txen 1k
 vvset vset_s 0 {vtarget}
 rvset vset_s vset 1k

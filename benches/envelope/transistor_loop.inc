@@ -1,7 +1,12 @@
 * TRANSISTOR LOOP FROM TXEN
-* The loop benches' harness, cut short for the model comparison.
+* The loop benches' DUT and PA, cut short for the model comparison. TXEN rises at
+* 0.5 us through the harness's 1 kohm and 10 ns edge. The operating point already
+* holds the pedestal, so the loop benches' 1 us lead-in is not needed.
+vtxen txen_s 0 pwl(0 0 0.5u 0 0.51u {vdd})
+rtxen txen_s txen 1k
 vvset vset_s 0 {vtarget}
-.options method=gear reltol=1e-3
+xpa vapc rfin env pa_chain
+.options klu
 .save v(env) v(vapc) v(txen) v(xdut.xbuf.gate)
 .csparam tstop={tstop}
 
