@@ -126,8 +126,9 @@ def simulate(folder, runs, jobs):
 def fit(files, vdd, temp):
     detector = read(files["detector"], "time", ["va", "lvl"])
     found = envfit.plateaus(detector, str(files["detector"]))
-    gains, detector_error = envfit.fit_detector([level for level, _, _ in found],
-                                                [mean for _, mean, _ in found], temp)
+    kept = envfit.fit_plateaus(found)
+    gains, detector_error = envfit.fit_detector([level for level, _, _ in kept],
+                                                [mean for _, mean, _ in kept], temp)
     tau = envfit.detector_pole(detector, found)
 
     path = read(files["path"], "time", ["txen", "vapc", "gate", "va", "vp", "vn"])

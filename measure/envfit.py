@@ -14,6 +14,7 @@ KELVIN = 273.15
 
 LEVEL_TOLERANCE = 1e-3  # dB
 MIN_PLATEAU = 0.3e-6
+MAX_FIT_STEP = 2.0 + 1e-3  # dB
 MIN_LEVELS = 6
 MEAN_WINDOW = 0.1e-6  # the rectifier's slow tail is still 1 to 2 mV short 0.2 us before
 DETECTOR_RESIDUAL = 5e-3  # V
@@ -78,6 +79,13 @@ def plateaus(table, path="detector run"):
     return found
 
 
+def fit_plateaus(found):
+    """The first plateau and each one entered by a step of at most 2 dB. A wider step leaves
+    V_A up to 3 mV away from a sweep of 2 dB steps at the end of its 0.6 us plateau."""
+    return found[:1] + [after for before, after in zip(found, found[1:])
+                        if 0 < after[0] - before[0] <= MAX_FIT_STEP]
+
+
 def fit_detector(levels, va, temp_c):
     """Gain, N and coupling of the detector equation, by least squares on V_A."""
     levels = np.asarray(levels, dtype=float)
@@ -100,11 +108,12 @@ def fit_detector(levels, va, temp_c):
 
 
 def detector_pole(table, found):
-    """Time constant of three equal poles, from the median 50% time of the level steps."""
+    """Time constant of three equal poles, from the median 50% time of the rising level
+    steps of at most 2 dB."""
     t, va, lvl = table["time"], table["va"], table["lvl"]
     times = []
     for (before, low, _), (after, high, reached) in zip(found, found[1:]):
-        if after <= before or high <= low:
+        if after <= before or after - before > MAX_FIT_STEP or high <= low:
             continue
         # The level ramps between plateaus; its midpoint is the step's time.
         middle = (before + after) / 2

@@ -87,6 +87,42 @@ def test_plateaus_and_pole_from_a_run():
     assert envfit.detector_pole(detector_run(tau=40e-9), found) == pytest.approx(40e-9, rel=0.1)
 
 
+BLOCK_LEVELS = [-28, -24, -22, -16, -15, -14, -12, -8, -7, -2, -1]
+
+
+def test_fit_skips_plateaus_entered_by_a_wide_step():
+    table = detector_run(levels=BLOCK_LEVELS)
+    found = envfit.plateaus(table)
+    kept = [round(level) for level, _, _ in envfit.fit_plateaus(found)]
+    assert kept == [-28, -22, -15, -14, -12, -7, -1]
+
+    # A wide step's plateau 3 mV off the curve would tilt the fit.
+    shifted = [(level, mean + (3e-3 if round(level) in (-16, -8, -2) else 0.0), reached)
+               for level, mean, reached in found]
+    kept = envfit.fit_plateaus(shifted)
+    fitted, worst = envfit.fit_detector([level for level, _, _ in kept],
+                                        [mean for _, mean, _ in kept], 27.0)
+    assert fitted["gain"] == pytest.approx(GAIN, rel=0.01)
+    assert worst < 2e-4
+
+
+def test_pole_from_the_narrow_steps_alone():
+    levels = [-28, -26, -20, -14, -8, -7, -1, 0]
+    table = detector_run(tau=40e-9, levels=levels)
+    found = envfit.plateaus(table)
+    assert envfit.detector_pole(table, found) == pytest.approx(40e-9, rel=0.1)
+
+    # The four wide steps rise 0.2 us late, as a slow detector would, and outnumber
+    # the three narrow ones.
+    t = table["time"]
+    late = np.zeros_like(t, dtype=bool)
+    for before, after in zip(found, found[1:]):
+        if after[0] - before[0] > 2.5:
+            late |= (t > after[2] - 0.02e-6) & (t < after[2] + 0.4e-6)
+    slow = dict(table, va=np.where(late, np.roll(table["va"], 200), table["va"]))
+    assert envfit.detector_pole(slow, found) == pytest.approx(40e-9, rel=0.1)
+
+
 def test_plateaus_need_enough_levels():
     table = detector_run(levels=LEVELS[:4])
     with pytest.raises(MeasureError):
