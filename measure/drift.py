@@ -9,7 +9,7 @@ MODULE = "measure.drift"
 POINTS = {"0dbm": 0.0, "m15dbm": -15.0}
 LEVELS = sorted({level + offset for level in POINTS.values() for offset in (-1, 0, 1)})
 LEVEL_TOLERANCE = 1e-4  # dB
-MIN_PLATEAU = 0.1e-6
+MEAN_WINDOW = 0.2e-6  # the last half of a 0.4 us plateau, and the end of the lead-in
 TEMPERATURES = ("m40", "p27", "p85")
 
 
@@ -21,19 +21,19 @@ def runs_at(lvl, level):
 
 
 def plateau_means(table, path, levels=LEVELS):
-    """Mean va over the second half of each plateau in levels, by level."""
+    """Mean va over the last 0.2 us of each plateau in levels, by level."""
     t, va, lvl = table["time"], table["va"], table["lvl"]
     means = {}
     for level in levels:
         plateaus = [(t[first], t[last]) for first, last in runs_at(lvl, level)
-                    if t[last] - t[first] >= MIN_PLATEAU]
+                    if t[last] - t[first] >= MEAN_WINDOW]
         if not plateaus:
-            raise MeasureError(f"{path}: no plateau of at least {MIN_PLATEAU * 1e6:g} us "
+            raise MeasureError(f"{path}: no plateau of at least {MEAN_WINDOW * 1e6:g} us "
                                f"at {level:+g} dBm")
         if len(plateaus) > 1:
             raise MeasureError(f"{path}: {len(plateaus)} plateaus at {level:+g} dBm")
-        start, stop = plateaus[0]
-        means[level] = waveform.window_mean(t, va, (start + stop) / 2, stop)
+        stop = plateaus[0][1]
+        means[level] = waveform.window_mean(t, va, stop - MEAN_WINDOW, stop)
     return means
 
 
@@ -52,7 +52,10 @@ def referred_to_input(means, room, level):
 
 
 def measure(tables):
-    means = {temp: plateau_means(table, path) for temp, (path, table) in tables.items()}
+    # The slopes come from the room run alone, so the cold and hot runs leave out the
+    # -14 and +1 dBm plateaus.
+    means = {temp: plateau_means(table, path, LEVELS if temp == "p27" else POINTS.values())
+             for temp, (path, table) in tables.items()}
     room = means["p27"]
 
     figures = []

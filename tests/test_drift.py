@@ -89,6 +89,40 @@ def test_missing_plateau():
         drift.measure(tables(cold={0: 0.3, -15: -1.2}, hot={0: -0.4, -15: 0.5}, levels=levels))
 
 
+def test_cold_and_hot_need_only_the_two_points():
+    data = tables(cold={0: 0.3, -15: -1.2}, hot={0: -0.4, -15: 0.5})
+    short = [-16, -15, -1, 0]
+    data["m40"] = ("m40", trace(short, hot_or_cold({0: 0.3, -15: -1.2})))
+    data["p85"] = ("p85", trace(short, hot_or_cold({0: -0.4, -15: 0.5})))
+    result = dict(drift.measure(data))
+    assert result["drift_0dbm_db"] == pytest.approx(-0.4, abs=2e-3)
+    assert result["drift_m15dbm_db"] == pytest.approx(-1.2, abs=2e-3)
+
+
+def test_room_needs_its_slope_plateaus():
+    data = tables(cold={0: 0.3, -15: -1.2}, hot={0: -0.4, -15: 0.5})
+    data["p27"] = ("p27", trace([-16, -15, -14, -1, 0], room))
+    with pytest.raises(MeasureError, match="p27: no plateau .* at \\+1 dBm"):
+        drift.measure(data)
+
+
+def test_mean_over_the_end_of_a_long_lead_in():
+    # The -16 dBm lead-in lasts 0.8 us and is 30 mV high until 0.5 us: only its last
+    # 0.2 us count, so the room slope at -15 dBm is unchanged.
+    data = tables(cold={0: 0.3, -15: -1.2}, hot={0: -0.4, -15: 0.5})
+    levels = [-16, -15, -14, -1, 0, 1]
+    table = trace(levels, room)
+    lead = 0.4e-6
+    early = table["time"] < lead
+    t = np.concatenate((table["time"][early], table["time"] + lead))
+    va = np.concatenate((table["va"][early], table["va"]))
+    lvl = np.concatenate((table["lvl"][early], table["lvl"]))
+    va = va + np.where(t < 0.5e-6, 0.03, 0.0)
+    data["p27"] = ("p27", {"time": t, "va": va, "lvl": lvl})
+    result = dict(drift.measure(data))
+    assert result["drift_m15dbm_db"] == pytest.approx(-1.2, abs=2e-3)
+
+
 def test_repeated_plateau():
     levels = SWEEP + [-15]
     with pytest.raises(MeasureError, match="2 plateaus at -15 dBm"):
