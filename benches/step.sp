@@ -2,17 +2,26 @@ SISPAC 1 dB target step at 25 dBm
 .include ../cells/sispac.spice
 .include lib/pa.sp
 .include lib/vset.inc
-.include lib/harness.inc
+.include lib/dut.inc
+
+* TXEN AND PA
+* The harness's edge and 1 kohm, with TXEN at 0.5 us. The operating point already holds
+* the pedestal, so the loop benches' 1 us lead-in is not needed.
+vtxen txen_s 0 pwl(0 0 0.5u 0 0.51u {vdd})
+rtxen txen_s txen 1k
+xpa vapc rfin env pa_chain
 
 * VSET STEP
-* 25 dBm gives the highest loop gain. The step comes after the loop has settled.
-vvset vset_s 0 pwl(0 {vset25} 4u {vset25} 4.01u {vset26})
+* 25 dBm gives the highest loop gain. The step comes 3 us after TXEN, once the loop has
+* settled, and the run ends 3 us after it.
+vvset vset_s 0 pwl(0 {vset25} 3.5u {vset25} 3.51u {vset26})
 
+.options klu
 .save v(env) v(vset)
 
 .control
 set num_threads=1
-tran 1n 8u 0 50p
+tran 1n 6.5u 0 50p
 let env = v(env)
 let vset = v(vset)
 linearize env vset
