@@ -209,8 +209,9 @@ at each corner from two block runs of the transistors (measure/envfit.py):
 
 - Detector: V_A = G phi (ln I0(V1/phi) + ln N) with V1 = c times the RFIN amplitude and phi =
   kT/q of the run (M. Koort, "Transmitter Power Control in Wireless Communication Systems",
-  section IV.1.2 "Rectifier formulas"). G, N and c are fitted to 18 RF plateaus from -28 to
-  0 dBm on the extracted core, followed by three equal poles.
+  section IV.1.2 "Rectifier formulas"). G, N and c are fitted on the extracted core to the
+  seven RF plateaus from -28 to -1 dBm that a step of 2 dB or less leads into (18 plateaus
+  up to 0 dBm before commit 595a63c), followed by three equal poles.
 - Integrator: C dV_G/dt = s (V_P - V_A)/R_int + (1 - s)(V_PG - V_G)/R_hold, with s a tanh of
   TXEN, R_hold C = 1 us and V_G clamped at the top that the op-amp reached. V_P follows VSET
   through R_set C_set = R_int C_int.
@@ -225,7 +226,8 @@ The failures met while building it:
   max(env, 1 nV), and the model clamps the level it reads to -120 to 40 dBm.
 - Two equal detector poles did not fit the steps of the block run (10%, 50% and 90% at 40, 99
   and 181 ns, a t90/t10 ratio of 4.5 against 7.3 for two poles). Three equal poles give 4.8,
-  and the time constant is taken from the median 50% time of the rising steps (38 ns at tt).
+  and the time constant is taken from the median 50% time of the rising steps (38 ns at tt),
+  now of the steps of 2 dB or less.
 - Plateau means over the last 0.2 us read up to 2 mV below the means over the last 0.1 us at
   the upper levels, because the rectifier's slow tail is still settling. The fit now takes the
   last 0.1 us, 180 carrier cycles.
@@ -358,3 +360,109 @@ The plateaus of 0.3 to 0.45 us had been chosen for the adder before its feedback
 adder now settles with about 0.12 us. Each plateau after the first is now 0.5 us (3.8 us in all,
 about 90 CPU seconds a sample), and ten samples at typical then read sigma 0.343 dB (`signoff
 sim signoff/sispac.toml offset15 --corner tt --samples 10` on commit 6fdd593, extracted core).
+
+## Sign-off run over 150 CPU minutes
+
+The last measured CI run of the arrayed core took 224 CPU minutes on 8 cores, and CI must come
+within 150 so that a 2-core machine can still run it with the shutdown mode added. Every RF
+bench runs at the 50 ps step limit. A room run of the drift bench took 61,477 accepted points
+for 3 us, about three Newton iterations each, and device evaluation was three quarters of its
+time, so CPU time follows the simulated time. A 75 ps limit took a further 13% off that run but
+moved the 0 dBm plateau by 4 mV (0.03 dB), and 100 ps saved nothing and moved it by 20 mV, so
+the limit stays. We cut each run of the model, drift and step benches to what its figures read,
+and turned on KLU in those decks.
+
+- Model bench. The operating point already holds the pedestal (in the V_APC path run the gate
+  stays within 1 uV of its value at t = 0 up to the edge), so TXEN now rises at 0.5 us in the
+  transistor and model loops alike. The 15 dBm loop ends 7 us after TXEN and the 23 and 29 dBm
+  loops 3.5 us after it, against 9 and 4 us. Computed on the old runs cut at those times, the
+  agreement moved by at most 0.004 dB at any corner.
+- Detector block run. The first cut to ten plateaus, with 5 and 6 dB steps between the
+  targets' levels, read the agreement at 0.074 dB against 0.049 dB at tt, with a fit error of
+  2.2 mV. A plateau entered by a wide step still sits up to 2.6 mV above its value in a sweep of
+  2 dB steps after 0.6 us (-2 dBm at tt). The run now holds eleven plateaus in 7 us in place of
+  eighteen in 11.2 us, and the fit and the pole take only the seven plateaus entered by a step
+  of 2 dB or less. Those read within 0.015 mV of the full sweep at tt.
+- Drift bench. The lead-in is 0.8 us, and every plateau is averaged over its last 0.2 us, which
+  for the lead-in is its settled end. The room run holds all six plateaus (2.8 us). The cold and
+  hot runs leave out -14 and +1 dBm (2.0 us), which moves the 0 dBm plateau by 0.09 mV at tt
+  and 0.14 mV at slow through the longer step into -1 dBm (under 0.001 dB).
+- Step bench. TXEN rises at 0.5 us, the step comes 3 us after it as before, and the run ends
+  3 us after the step in place of 4 us.
+- KLU. The kit's own ngspice settings leave KLU off, because it does not yet work for every
+  simulation, and KLU breaks .noise. None of these decks runs .noise. With KLU the first Newton
+  pass of each operating point reports a singular matrix (node vb or an HBT's inner base), and
+  dynamic gmin stepping then completes it. The plateau means of a drift room run agree with the
+  default solver within 5 uV. The loop, offset and AC benches keep the default solver.
+
+CPU seconds of the ngspice process (user and system) at tt, each pair run one at a time on the
+shared machine. Repeated runs of the same deck spread by up to 15%.
+
+| lever | deck | before | after |
+|---|---|---|---|
+| shorter transistor loop, TXEN at 0.5 us | model, 15 dBm loop | 245.8 | 202.2 |
+| KLU | model, 15 dBm loop | 202.2 | 175.2 |
+| shorter transistor loops and KLU | model, 23 / 29 dBm loops | 147.2 / 157.8 | 100.7 / 110.3 |
+| eleven plateaus, fit on the narrow steps | detector block run | 240.8 | 169.5 |
+| KLU | detector block run | 169.5 | 161.2 |
+| KLU | drift, room run of 3 us | 74.8 | 64.6 |
+| lead-in, shorter cold and hot runs, KLU | drift | 190.1 | 138.8 |
+| TXEN at 0.5 us, 6.5 us run, KLU | step | 258.3 | 195.1 |
+
+The 23 and 29 dBm loops are from the sign-off runs of the two trees, not from paired runs.
+The figures, before and after, from `signoff sim signoff/sispac.toml BENCH --corner C
+--samples 0` on commit cc22976 and on the tree of commit 5bad6ad (extracted core):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| model agreement (dB) | 0.0485 / 0.0477 | 0.0474 / 0.0450 | 0.0461 / 0.0460 |
+| model minus transistor settling at 15 dBm (us) | 0.090 / 0.088 | 0.092 / 0.091 | 0.109 / 0.103 |
+| model minus transistor pedestal (mV) | +0.27 / +0.23 | -0.92 / -0.97 | +2.83 / +2.80 |
+| model_err at 15 dBm (dB) | -0.165 / -0.160 | +0.036 / +0.041 | -0.508 / -0.505 |
+| model_err at 23 dBm (dB) | -0.128 / -0.123 | -0.028 / -0.023 | -0.217 / -0.214 |
+| model_err at 29 dBm (dB) | -0.125 / -0.122 | +0.097 / +0.099 | -0.301 / -0.299 |
+| drift at 0 dBm (dB) | -0.0145 / -0.0141 | -0.0120 / -0.0104 | -0.0411 / -0.0407 |
+| drift at -15 dBm (dB) | +0.100 / +0.102 | +0.142 / +0.146 | +0.085 / +0.085 |
+| overshoot of the 1 dB step (%) | 1.960 / 1.979 | 0.238 / 0.262 | 5.062 / 5.072 |
+
+Every figure moved by less than 0.01 dB, 0.01 us, 0.1 mV and 0.03 points of overshoot. The
+model_err rows at tt and slow are the model loops of 15 us run on each corner's fit from the
+model bench, and at fast they are the envelope bench itself. The slow corner's model figures
+before are from the model bench of commit cc22976 with its model loops run again on the same
+fit, because the first run had read the changed model loop. Drift under mismatch moved by
++0.0004 dB at 0 dBm and +0.002 dB at -15 dBm in each of the first three fixed-seed samples at
+tt. With the V_APC range fault planted, model_err_29dbm read -7.84 dB at the slow corner
+(`signoff run signoff/sispac.toml --only faults` on commit 5bad6ad), so the fault is still
+caught. That run was stopped after the fault's envelope runs, and the Miller-node fault was
+not run.
+
+Whole CI, estimated from the CPU of one run of each bench at tt and the number of runs that
+`signoff run` makes of it (three corners, ten mismatch samples for drift and the offset bench,
+three reruns for each fault). Loops, offset, AC, detstep and core_step runs are single
+`signoff sim` runs on commit cc22976. Model, envelope, drift and step use the mean of the runs
+above. make test took 47 CPU seconds. The layout build, the model build, signoff's own
+extraction, DRC and LVS and the post scripts were not measured.
+
+| bench | runs | CPU s a run, before | after | CPU minutes, before | after |
+|---|---|---|---|---|---|
+| loop15 | 3 | 407 | 407 | 20.3 | 20.3 |
+| loop23 | 3 | 410 | 410 | 20.5 | 20.5 |
+| loop29 | 3 | 491 | 491 | 24.5 | 24.5 |
+| offset15 | 13 | 95 | 95 | 20.5 | 20.5 |
+| drift | 13 | 211 | 137 | 45.7 | 29.7 |
+| model | 3 | 810 | 534 | 40.5 | 26.7 |
+| envelope, and the V_APC range fault | 6 | 241 | 150 | 24.1 | 15.0 |
+| step | 3 | 263 | 202 | 13.1 | 10.1 |
+| detstep | 3 | 57 | 57 | 2.8 | 2.8 |
+| core_step | 3 | 52 | 52 | 2.6 | 2.6 |
+| AC benches, and the Miller-node fault | 12 | 1 | 1 | 0.3 | 0.3 |
+| total | | | | 215 | 173 |
+
+The estimate comes to 173 CPU minutes, 42 below the tree of commit cc22976 and still 23 above
+150. The slow and fast corners gain more than tt (the detector block run went from 280 to 142 s
+at slow and from 260 to 128 s at fast), so the real saving should be a little larger. The rest
+must come from benches outside these decks. The 15 dBm transistor loop runs the loop benches'
+own circuit, and KLU took 13% off it, which on the three loop benches would be about 9 CPU
+minutes (not run). The detector block run, the drift bench and the detector sweep can take
+shorter plateaus once the adder settles faster. The detector step benches were left as they
+are, because each of their segments is the 1 us that their row reads.
