@@ -18,7 +18,9 @@ BENCHES = ROOT / "benches"
 
 TARGETS = (15, 23, 29)
 MODEL_STOP = 15e-6
-TRANSISTOR_STOP = {15: 10e-6, 23: 5e-6, 29: 5e-6}
+# TXEN rises at 0.5 us. The 15 dBm loop enters its band by 4.2 us at the fast corner and
+# 5.9 us in the worst mismatch sample, and the last 1 us is the averaging window.
+TRANSISTOR_STOP = {15: 7.5e-6, 23: 4e-6, 29: 4e-6}
 LIMIT_MARGIN = 0.01  # V
 LOG_TAIL = 15
 
@@ -64,7 +66,7 @@ def transistor_deck(header, netlist, target, stop):
             + includes(header, netlist, ROOT / "cells" / "sispac.spice",
                        BENCHES / "lib" / "pa.sp", BENCHES / "lib" / "vset.inc")
             + f".param vtarget={{vset{target}}} tstop={stop:g}\n"
-            + includes(BENCHES / "lib" / "harness.inc",
+            + includes(BENCHES / "lib" / "dut.inc",
                        BENCHES / "envelope" / "transistor_loop.inc") + ".end\n")
 
 
@@ -124,8 +126,9 @@ def simulate(folder, runs, jobs):
 def fit(files, vdd, temp):
     detector = read(files["detector"], "time", ["va", "lvl"])
     found = envfit.plateaus(detector, str(files["detector"]))
-    gains, detector_error = envfit.fit_detector([level for level, _, _ in found],
-                                                [mean for _, mean, _ in found], temp)
+    kept = envfit.fit_plateaus(found)
+    gains, detector_error = envfit.fit_detector([level for level, _, _ in kept],
+                                                [mean for _, mean, _ in kept], temp)
     tau = envfit.detector_pole(detector, found)
 
     path = read(files["path"], "time", ["txen", "vapc", "gate", "va", "vp", "vn"])
