@@ -26,9 +26,7 @@ vlvl lvl 0 pwl(0 -16 0.80u -16 0.81u -15 1.20u -15 1.21u -14 1.60u -14
 + 1.61u -1 2.00u -1 2.01u 0 2.40u 0 2.41u 1 2.80u 1)
 xrf lvl rfin rf_source
 
-* KLU, which the kit's own settings leave off. Its first operating-point pass reports a
-* singular matrix, and gmin stepping then reaches the default solver's operating point.
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1

@@ -16,9 +16,6 @@ xpa vapc rfin env pa_chain
 * settled, and the run ends 3 us after it.
 vvset vset_s 0 pwl(0 {vset25} 3.5u {vset25} 3.51u {vset26})
 
-* KLU, which the kit's own settings leave off. Its first operating-point pass reports a
-* singular matrix, and gmin stepping then reaches the default solver's operating point.
-.options klu
 .save v(env) v(vset)
 
 .control

@@ -26,9 +26,7 @@ vlvl lvl 0 pwl(0 -28 1u -28 1.01u -24 1.6u -24 1.61u -22 2.2u -22 2.21u -16 2.8u
 + 5.81u -2 6.4u -2 6.41u -1 7u -1)
 xrf lvl rfin rf_source
 
-* KLU, which the kit's own settings leave off. Its first operating-point pass reports a
-* singular matrix, and gmin stepping then reaches the default solver's operating point.
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1

@@ -7,10 +7,6 @@ rtxen txen_s txen 1k
 vvset vset_s 0 {vtarget}
 xpa vapc rfin env pa_chain
 
-* KLU, which the kit's own settings leave off. Its first operating-point pass reports a
-* singular matrix, and gmin stepping then reaches the default solver's operating point.
-.options klu
-
 .save v(env) v(vapc) v(txen) v(xdut.xbuf.gate)
 .csparam tstop={tstop}
 
