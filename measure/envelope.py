@@ -22,6 +22,7 @@ MODEL_STOP = 15e-6
 # 5.9 us in the worst mismatch sample, and the last 1 us is the averaging window.
 TRANSISTOR_STOP = {15: 7.5e-6, 23: 4e-6, 29: 4e-6}
 LIMIT_MARGIN = 0.01  # V
+FOLLOWER_PARAMETERS = ("apc_0", "apc_1", "apc_2", "apc_top", "apc_knee", "apc_tail")
 LOG_TAIL = 15
 
 
@@ -123,28 +124,11 @@ def simulate(folder, runs, jobs):
 
 # FIT
 
-def fit(files, vdd, temp):
-    detector = read(files["detector"], "time", ["va", "lvl"])
-    found = envfit.plateaus(detector, str(files["detector"]))
-    kept = envfit.fit_plateaus(found)
-    gains, detector_error = envfit.fit_detector([level for level, _, _ in kept],
-                                                [mean for _, mean, _ in kept], temp)
-    tau = envfit.detector_pole(detector, found)
-
-    path = read(files["path"], "time", ["txen", "vapc", "gate", "va", "vp", "vn"])
+def path_fit(file, vdd):
+    """Integrator and follower of the model from the V_APC path run, and their figures."""
+    path = read(file, "time", ["txen", "vapc", "gate", "va", "vp", "vn"])
     stage, follower_error = envfit.fit_path(path, vdd)
-
-    params = dict(gains)
-    params["tau_det"] = tau
-    params.update({name: stage[name] for name in
-                   ("rc_int", "offset", "vg_pedestal", "vg_top", "apc_0", "apc_1", "apc_2",
-                    "apc_top", "apc_knee", "apc_tail")})
     figures = [
-        ("fit_gain", gains["gain"]),
-        ("fit_ratio", gains["ratio"]),
-        ("fit_coupling", gains["coupling"]),
-        ("fit_detector_err_mv", detector_error * 1e3),
-        ("fit_tau_det_ns", tau * 1e9),
         ("fit_rc_int_us", stage["rc_int"] * 1e6),
         ("fit_offset_mv", stage["offset"] * 1e3),
         ("fit_vg_pedestal_v", stage["vg_pedestal"]),
@@ -152,6 +136,35 @@ def fit(files, vdd, temp):
         ("fit_vapc_max_v", stage["vapc_max"]),
         ("fit_follower_err_mv", follower_error * 1e3),
     ]
+    return stage, figures
+
+
+def model_vapc_max(stage):
+    """The model's V_APC with its integrator at the top of its range."""
+    return float(envfit.follower(stage["vg_top"], stage["vg_pedestal"],
+                                 *(stage[name] for name in FOLLOWER_PARAMETERS)))
+
+
+def fit(files, vdd, temp):
+    detector = read(files["detector"], "time", ["va", "lvl"])
+    found = envfit.plateaus(detector, str(files["detector"]))
+    kept = envfit.fit_plateaus(found)
+    gains, detector_error = envfit.fit_detector([level for level, _, _ in kept],
+                                                [mean for _, mean, _ in kept], temp)
+    tau = envfit.detector_pole(detector, found)
+    stage, path_figures = path_fit(files["path"], vdd)
+
+    params = dict(gains)
+    params["tau_det"] = tau
+    params.update({name: stage[name] for name in
+                   ("rc_int", "offset", "vg_pedestal", "vg_top") + FOLLOWER_PARAMETERS})
+    figures = [
+        ("fit_gain", gains["gain"]),
+        ("fit_ratio", gains["ratio"]),
+        ("fit_coupling", gains["coupling"]),
+        ("fit_detector_err_mv", detector_error * 1e3),
+        ("fit_tau_det_ns", tau * 1e9),
+    ] + path_figures
     return params, stage, figures
 
 
@@ -220,17 +233,12 @@ def model_loops(model, stops, jobs):
                            "model_loop.txt") for target, stop in stops.items()}, jobs)
 
 
-def envelope_bench(jobs):
-    model = fitted_model(jobs)
-    loops = model_loops(model, {target: MODEL_STOP for target in TARGETS}, jobs)
-    figures = model.figures
-    for target in TARGETS:
-        result = loop_figures(loops[f"model{target}"], target, model.vdd, model.stage)
-        figures += [(f"model_err_{target}dbm_db", result["pout_err_db"]),
-                    (f"model_settle_{target}dbm_us", result["settle_us"]),
-                    (f"model_excursion_{target}dbm_db", result["excursion_db"]),
-                    (f"model_pedestal_{target}dbm_v", result["pedestal_v"])]
-    return figures
+def path_bench(jobs):
+    """The V_APC path run alone, and the model's V_APC range fitted to it."""
+    folder, header, netlist, vdd, _ = environment()
+    files = simulate(folder, {"path": (path_deck(header, netlist), "vapc_path.txt")}, jobs)
+    stage, figures = path_fit(files["path"], vdd)
+    return [("model_vapc_max_v", model_vapc_max(stage))] + figures
 
 
 def model_bench(jobs):
@@ -255,6 +263,9 @@ def model_bench(jobs):
                     (f"agree_{target}dbm_db", difference),
                     (f"model_settle_{target}dbm_us", model[target]["settle_us"]),
                     (f"transistor_settle_{target}dbm_us", transistors[target]["settle_us"])]
+    for target in TARGETS:
+        figures += [(f"model_excursion_{target}dbm_db", model[target]["excursion_db"]),
+                    (f"model_pedestal_{target}dbm_v", model[target]["pedestal_v"])]
     first, second = model[15], transistors[15]
     figures += [("settle_diff_us", first["settle_us"] - second["settle_us"]),
                 ("model_pedestal_v", first["pedestal_v"]),
@@ -313,8 +324,8 @@ def speed_bench(jobs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=MODULE)
-    parser.add_argument("--transistors", action="store_true",
-                        help="also run the transistor loops and print the agreement")
+    parser.add_argument("--path", action="store_true",
+                        help="the V_APC path run alone and the model's V_APC range")
     parser.add_argument("--transfer", action="store_true",
                         help="the model's settled output at every target of the VSET table")
     parser.add_argument("--speed", action="store_true",
@@ -326,7 +337,7 @@ def main(argv=None):
         print(f"{MODULE}: error: --jobs must be at least 1", file=sys.stderr)
         sys.exit(1)
     bench = (speed_bench if args.speed else transfer_bench if args.transfer
-             else model_bench if args.transistors else envelope_bench)
+             else path_bench if args.path else model_bench)
     run(MODULE, lambda: bench(args.jobs))
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import envfit
-from measure.envelope import agreement
+from measure.envelope import agreement, model_vapc_max
 from measure.wrdata import MeasureError, read
 from tests.synth import case, run_module, write_wrdata
 
@@ -222,5 +222,25 @@ def test_garbled_or_missing_run_file_fails(tmp_path):
 
 def test_command_fails_outside_signoff():
     result = run_module("envelope")
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def stage_with_top(vg_top):
+    return {"vg_pedestal": 1.5, "vg_top": vg_top, "apc_0": 0.8, "apc_1": 1.0, "apc_2": 0.0,
+            "apc_top": 2.0, "apc_knee": 1e-3, "apc_tail": 0.0}
+
+
+def test_model_vapc_max_follows_the_gate_below_the_bend():
+    assert model_vapc_max(stage_with_top(2.0)) == pytest.approx(1.3, abs=1e-6)
+    assert model_vapc_max(stage_with_top(1.7)) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_model_vapc_max_stops_at_the_bend():
+    assert model_vapc_max(stage_with_top(3.0)) == pytest.approx(2.0, abs=2e-3)
+
+
+def test_path_command_fails_outside_signoff():
+    result = run_module("envelope", "--path")
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr

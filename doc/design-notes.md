@@ -532,7 +532,7 @@ for 3 us, about three Newton iterations each, and device evaluation was three qu
 time, so CPU time follows the simulated time. A 75 ps limit took a further 13% off that run but
 moved the 0 dBm plateau by 4 mV (0.03 dB), and 100 ps saved nothing and moved it by 20 mV, so
 the limit stays. We cut each run of the model, drift and step benches to what its figures read,
-and turned on KLU in those decks.
+and first turned on KLU in those decks (taken out again, below).
 
 - Model bench. The operating point already holds the pedestal (in the V_APC path run the gate
   stays within 1 uV of its value at t = 0 up to the edge), so TXEN now rises at 0.5 us in the
@@ -555,7 +555,11 @@ and turned on KLU in those decks.
   simulation, and KLU breaks .noise. None of these decks runs .noise. With KLU the first Newton
   pass of each operating point reports a singular matrix (node vb or an HBT's inner base), and
   dynamic gmin stepping then completes it. The plateau means of a drift room run agree with the
-  default solver within 5 uV. The loop, offset and AC benches keep the default solver.
+  default solver within 5 uV. With the core of 24 units a side, though, the drift bench at tt
+  stopped at its third operating point (85 C): the first pass was singular at an HBT collector,
+  and dynamic gmin, true gmin and source stepping all failed (`signoff sim
+  signoff/sispac.toml drift --corner tt --samples 0` on commit 42c70d4). KLU was taken out of
+  every deck again (commit 2515501), and the decks keep the cuts above without it.
 
 CPU seconds of the ngspice process (user and system) at tt, each pair run one at a time on the
 shared machine. Repeated runs of the same deck spread by up to 15%.
@@ -628,3 +632,30 @@ own circuit, and KLU took 13% off it, which on the three loop benches would be a
 minutes (not run). The detector block run, the drift bench and the detector sweep can take
 shorter plateaus once the adder settles faster. The detector step benches were left as they
 are, because each of their segments is the 1 us that their row reads.
+
+## Envelope bench folded into the model bench
+
+Without KLU the estimate above comes back to about 180 CPU minutes, and the loop benches at the
+slow and fast corners cost more than the tt runs it was built on (loop29 at 667 CPU s at the
+slow corner against 512 s at tt, `signoff sim` on commit 2515501, one run a bench on an idle
+machine). The envelope bench and the model bench each ran the detector block run and the V_APC
+path run at every corner, and the V_APC range fault ran the envelope bench three times more.
+The model bench now prints the model's own settled error, excursion and pedestal from its model
+loops (7 us after TXEN at 15 dBm, 3.5 us at 23 and 29 dBm, each settled well before its last
+microsecond), so the envelope bench is gone from the sign-off. The V_APC path run alone is the
+bench vapc_path, which prints the model's V_APC with its integrator at the top of its range,
+fitted to that run, and the project row model_vapc_range holds it to the 1.45 V that the plan
+asks of V_APC into 10 kohm || 20 pF. The fault is aimed at that row. A path run takes a few
+CPU seconds, against about 150 for the envelope bench, so this saves about 13 CPU minutes.
+
+The row reads 2.186 V at tt, 1.854 V at slow and 2.518 V at fast (`signoff sim
+signoff/sispac.toml vapc_path --corner tt,slow,fast --samples 0`, extracted core).
+
+- The old V_APC range fault (the PMOS half of the gate switch driven by txh) no longer made a
+  clean catch. With the integrator op-amp's longer mirror its output rises faster after TXEN,
+  and the PMOS, on while TXEN was low, fought the pull-down and put a 1.38 V spike on V_APC at
+  the slow corner. The follower fit then missed by 38 mV against its 10 mV bound, so the bench
+  stopped with no value, which is no catch. The planted slip is now the gate switch drawn as an
+  NMOS alone, as the loop filter's switches are. In the path run the model then reaches 1.50,
+  1.10 and 1.89 V at tt, slow and fast, with follower fits within 3.2, 4.9 and 2.6 mV, and the
+  row fails at the slow corner (`signoff sim` of vapc_path on a patched copy of the tree).
