@@ -17,7 +17,8 @@ the plan to make the 15 dBm loop hold its target under mismatch, made before any
 resized. Their figures are from the mismatch notes (offset bench and loop15 at tt, schematic
 and extracted core as named there). Cases 27 to 31 come from the review of the arrayed core
 as landed and of the work package built from it, and their figures from the mismatch notes
-(budget bench and point bench at tt).
+(budget bench and point bench at tt). Cases 32 to 37 come from the same reviews and from the
+runs that closed that package, with their figures from the design notes and mismatch notes.
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +231,8 @@ as landed and of the work package built from it, and their figures from the mism
      - high
      - The budget bench gives every device's share. 24 units a side and the integrator
        op-amp's 10u/4u mirror bring the estimate from 5.35 to 3.85 mV at V_A (0.32 to 0.23
-       dB), where ten samples read above 0.4 dB about once in 800 draws.
+       dB), where ten samples read above 0.4 dB about once in 800 draws. The 100 samples of
+       the drawn and extracted circuit read 0.262 dB (case 36).
      - offset_err_15dbm_sigma in CI, `make mismatch-offset15` (100 samples) and the budget
        bench of sweeps/offset_budget.toml.
    * - 28. The known sources summed to 5.4 mV against about 6.4 mV measured, and 20 samples
@@ -252,7 +254,8 @@ as landed and of the work package built from it, and their figures from the mism
        true 0.34 dB.
      - medium
      - The goal is a true sigma of 0.265 dB, at which a 100-sample reading stays below
-       0.3 dB at its 95% bound. The estimate is 0.23 dB.
+       0.3 dB at its 95% bound. The estimate is 0.23 dB. The extracted circuit read 0.262 dB
+       with a 95% interval of 0.230 to 0.304 dB, so the upper bound lies 0.004 dB over 0.3.
      - The 100-sample offset bench run of `make mismatch`, with its bound in the mismatch
        notes.
    * - 31. The nominal part settled 0.12 dB below target at 15 dBm and 0.1 dB below at 23
@@ -262,3 +265,52 @@ as landed and of the work package built from it, and their figures from the mism
        settled. The sweep holds 0.8 us and reads the last 0.1 us, and the table generator
        refuses a plateau that still moves by 0.01 dB. Loop15 then read +0.022 dB.
      - tools/vset_table.py and its tests, and `make vset` on the final circuit.
+   * - 32. The arrays cost loop phase: the step row's worst overshoot rose from 0.011% to
+       5.06% (fast), about 62 to 65 deg of loop margin, and a 30% steeper PA took it to
+       15.6%. A larger R_int C_int would cost settling at 15 dBm.
+     - high
+     - The adder op-amp takes the phase back with a 0.86 pF Miller capacitor and a 49 kohm
+       nulling resistor, its pair and mirror unchanged and R_int C_int kept. The overshoot
+       reads 0.017 to 0.062% over the corners with the bench PA, and at most 2.2% with the
+       steep PA (an estimated loop margin of 67 to 72 deg).
+     - overshoot at every corner, adder_phase_margin, `make steep-pa`, and settle_15dbm
+       (4.18 us at fast).
+   * - 33. CI took 224 CPU minutes against 180, and a bar of 180 would leave the shutdown
+       package nothing.
+     - high
+     - Each lever costed on one bench: shorter model, drift and step runs, a detector block
+       run of eleven plateaus, the envelope bench folded into the model bench with the V_APC
+       slip aimed at a path run alone, and no dummy HBTs. KLU was tried and taken out again,
+       because it failed the drift bench's operating point with the 24-unit core. 150 is not
+       reached, and the nine loop runs are the largest remaining cost.
+     - The CPU figure that .ci/run prints, and cpu_budget in the pending list.
+   * - 34. The README named a CI run that had ended in SIGNOFF FAIL, and the mismatch notes
+       kept the single pair's planned budget.
+     - low
+     - The README's results name a passing clean-clone run, and the mismatch notes open with
+       the arrayed core's measured budget.
+     - The README and the mismatch notes.
+   * - 35. Settling is measured into the 1 dB band, so under mismatch the settling row binds
+       before the accuracy row (a sample at -1.00 dB took 9.49 us).
+     - medium
+     - The sigma goal and the centred table (cases 27 and 31). Over the offset bench's 100
+       samples the worst part reads +0.721 dB and the mean +0.009 dB.
+     - `make mismatch-loop15`, which gives every sample's settling time.
+   * - 36. The ten fixed-seed samples of offset_err_15dbm_sigma, drawn afresh by the
+       24-unit netlist, read 0.406 dB against 0.4 dB, although the circuit reads 0.262 dB
+       over 100 samples. The arrays' draw in those ten samples spreads 4.4 mV at V_A
+       against 3.0 mV expected.
+     - medium
+     - None in the circuit within the CPU budget: more units cost about 0.67% of every
+       carrier run each, and the op-amps can take at most about 7% off the sigma. The draw
+       is not changed by reordering devices or seeds. The row stands in the pending list
+       with these figures.
+     - offset_err_15dbm_sigma, printed in CI, and the 100-sample record.
+   * - 37. The V_APC slip (the PMOS half of the gate switch driven by txh) put a 1.38 V
+       spike on V_APC at the slow corner once the integrator op-amp had its longer mirror,
+       and the follower fit then stopped with a 38 mV miss, which is no catch.
+     - medium
+     - The slip is now the gate switch drawn as an NMOS alone, and it is aimed at the new
+       row model_vapc_range (the model's V_APC at the top of its range, at least 1.45 V),
+       which reads 1.10 V at the slow corner under the slip.
+     - The vapc_range fault in CI.
