@@ -281,8 +281,10 @@ runs that closed that package, with their figures from the design notes and mism
      - Each lever costed on one bench: shorter model, drift and step runs, a detector block
        run of eleven plateaus, the envelope bench folded into the model bench with the V_APC
        slip aimed at a path run alone, and no dummy HBTs. KLU was tried and taken out again,
-       because it failed the drift bench's operating point with the 24-unit core. 150 is not
-       reached, and the nine loop runs are the largest remaining cost.
+       because it failed the drift bench's operating point with the 24-unit core. The CI run of
+       commit f1095d5 on a clean clone took 179.0 CPU minutes and 1468 s on 8 cores, so 150
+       is not reached, and the nine loop runs and the model bench are the largest remaining
+       cost.
      - The CPU figure that .ci/run prints, and cpu_budget in the pending list.
    * - 34. The README named a CI run that had ended in SIGNOFF FAIL, and the mismatch notes
        kept the single pair's planned budget.

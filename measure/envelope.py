@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from measure import envfit, loop
-from measure.wrdata import MeasureError, note, read, run
+from measure.wrdata import MeasureError, note, read, run, signoff_environment
 
 MODULE = "measure.envelope"
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,16 +27,8 @@ LOG_TAIL = 15
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    values = {}
-    for name in names:
-        value = os.environ.get(name)
-        if not value:
-            raise MeasureError(f"{name} is not set; run this through signoff")
-        values[name] = value
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(values[name]):
-            raise MeasureError(f"{name} names a missing file: {values[name]}")
+    values = signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                  "SIGNOFF_VDD", "SIGNOFF_TEMP"))
     try:
         vdd = float(values["SIGNOFF_VDD"])
         temp = float(values["SIGNOFF_TEMP"])

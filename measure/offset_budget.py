@@ -1,10 +1,9 @@
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
 
-from measure.wrdata import MeasureError, note, run
+from measure.wrdata import MeasureError, note, run, signoff_environment
 
 MODULE = "measure.offset_budget"
 ROOT = Path(__file__).resolve().parent.parent
@@ -298,15 +297,7 @@ def write_table(path, found, instances, slopes):
 
 
 def environment():
-    values = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(name)
-        if not value:
-            raise MeasureError(f"{name} is not set; run this through signoff")
-        values[name] = value
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(values[name]):
-            raise MeasureError(f"{name} names a missing file: {values[name]}")
+    values = signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     return Path(values["SIGNOFF_DIR"]), values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"]
 
 

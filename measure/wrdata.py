@@ -131,6 +131,21 @@ def read(path, scale, columns):
     return table
 
 
+def signoff_environment(names, files=("SIGNOFF_HEADER", "SIGNOFF_NETLIST")):
+    """The variables that signoff sets for a command bench, each present, and the files
+    among them on disk."""
+    values = {}
+    for name in names:
+        value = os.environ.get(name)
+        if not value:
+            raise MeasureError(f"{name} is not set; run this through signoff")
+        values[name] = value
+    for name in files:
+        if not os.path.isfile(values[name]):
+            raise MeasureError(f"{name} names a missing file: {values[name]}")
+    return values
+
+
 def supply(value):
     """VDD from the command line, else from SIGNOFF_VDD."""
     if value is None:

@@ -145,54 +145,48 @@ def fake_run(returncode, log_text, commands=None):
     return run
 
 
-def test_sweep_without_a_log_writes_nothing(monkeypatch, tmp_path):
+def sweep_into(monkeypatch, tmp_path, returncode, log_text):
+    """The generator pointed at tmp_path with a fake sweep; returns the table's path."""
     output = tmp_path / "vset.inc"
     monkeypatch.setattr(vset_table, "ROOT", tmp_path)
     monkeypatch.setattr(vset_table, "OUTPUT", output)
-    monkeypatch.setattr(vset_table.subprocess, "run", fake_run(0, None))
+    monkeypatch.setattr(vset_table.subprocess, "run", fake_run(returncode, log_text))
+    return output
+
+
+def test_sweep_without_a_log_writes_nothing(monkeypatch, tmp_path):
+    output = sweep_into(monkeypatch, tmp_path, 0, None)
     with pytest.raises(SystemExit, match="no log"):
         vset_table.main([])
     assert not output.exists()
 
 
 def test_stale_log_is_not_read(monkeypatch, tmp_path):
-    output = tmp_path / "vset.inc"
     stale = tmp_path / vset_table.RUN_LOG
     stale.parent.mkdir(parents=True)
     stale.write_text(sweep_output())
-    monkeypatch.setattr(vset_table, "ROOT", tmp_path)
-    monkeypatch.setattr(vset_table, "OUTPUT", output)
-    monkeypatch.setattr(vset_table.subprocess, "run", fake_run(0, None))
+    output = sweep_into(monkeypatch, tmp_path, 0, None)
     with pytest.raises(SystemExit, match="no log"):
         vset_table.main([])
     assert not output.exists()
 
 
 def test_failed_sweep_writes_nothing(monkeypatch, tmp_path):
-    output = tmp_path / "vset.inc"
-    monkeypatch.setattr(vset_table, "ROOT", tmp_path)
-    monkeypatch.setattr(vset_table, "OUTPUT", output)
-    monkeypatch.setattr(vset_table.subprocess, "run", fake_run(1, sweep_output()))
+    output = sweep_into(monkeypatch, tmp_path, 1, sweep_output())
     with pytest.raises(SystemExit, match="exited with 1"):
         vset_table.main([])
     assert not output.exists()
 
 
 def test_garbled_sweep_writes_nothing(monkeypatch, tmp_path):
-    output = tmp_path / "vset.inc"
-    monkeypatch.setattr(vset_table, "ROOT", tmp_path)
-    monkeypatch.setattr(vset_table, "OUTPUT", output)
-    monkeypatch.setattr(vset_table.subprocess, "run", fake_run(0, "va_p27_m16 = 0.1\n"))
+    output = sweep_into(monkeypatch, tmp_path, 0, "va_p27_m16 = 0.1\n")
     with pytest.raises(SystemExit, match="missing"):
         vset_table.main([])
     assert not output.exists()
 
 
 def test_good_sweep_writes_the_table(monkeypatch, tmp_path):
-    output = tmp_path / "vset.inc"
-    monkeypatch.setattr(vset_table, "ROOT", tmp_path)
-    monkeypatch.setattr(vset_table, "OUTPUT", output)
-    monkeypatch.setattr(vset_table.subprocess, "run", fake_run(0, sweep_output()))
+    output = sweep_into(monkeypatch, tmp_path, 0, sweep_output())
     vset_table.main([])
     assert output.read_text() == table(parse(sweep_output()))
     assert f"vset15={room(-15):.5f}" in output.read_text()

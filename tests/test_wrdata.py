@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.wrdata import MeasureError, read, run
+from measure.wrdata import MeasureError, read, run, signoff_environment
 from synth import case, write_wrdata
 
 LOOP_COLUMNS = ["env", "vapc", "txen", "gate"]
@@ -104,3 +104,33 @@ def test_non_finite_figure_fails(capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "pm_deg is not finite" in captured.err
+
+
+# SIGNOFF ENVIRONMENT
+
+def test_environment_gives_each_variable(monkeypatch, tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    values = signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    assert values == {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                      "SIGNOFF_NETLIST": str(netlist)}
+
+
+def test_environment_without_a_variable_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_HEADER is not set"):
+        signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER"), files=())
+
+
+def test_environment_with_a_missing_file_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(MeasureError, match="SIGNOFF_NETLIST names a missing file"):
+        signoff_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))

@@ -190,7 +190,7 @@ def record(corners, results, fits, run_times, head, changed):
         "Every figure below comes from the envelope model, not from the transistors. At each "
         "corner the bench first runs the detector and V_APC path blocks on the transistors "
         "(detector core extracted from its layout) and fits the model's parameters to them, "
-        "as the envelope bench does, and then runs the whole sequence once through the fitted "
+        "as the model bench does, and then runs the whole sequence once through the fitted "
         "model and the bench PA. The hold of the gate to its pedestal with TXEN low has a "
         "fixed 1 us time constant in the model and is not fitted, so the run shows that nothing "
         "in the model's loop carries over from one slot to the next, but not how the circuit itself "

@@ -2,12 +2,12 @@
 
 SISPAC is a transmit power-control loop IP for a DCS/PCS handset transceiver on IHP SG13G2.
 It holds an external PA within 1 dB of its target from 15 to 29 dBm, from a 3.0 to 3.6 V
-supply and over -40 to 85 C. The detector is a grounded-base rectifier of twelve npn13G2 units
-at 30 uA in all, beside a matched reference of twelve units at 1.6 times that current, so V_BE
+supply and over -40 to 85 C. The detector is a grounded-base rectifier of 24 npn13G2 units
+at 30 uA in all, beside a matched reference of 24 units at 1.6 times that current, so V_BE
 and its process spread cancel and the PTAT term phi ln N offsets the rectifier's temperature
 coefficient (M. Koort, "Transmitter Power Control in Wireless Communication Systems", section
 IV.1.2 "Rectifier formulas" and section IV.2 "Thermal compensation schemes"). The units are
-separate instances in a common-centroid array, because the kit draws the V_BE spread once per
+separate instances in a 6 by 8 checkerboard, because the kit draws the V_BE spread once per
 instance, and one VB follower drives both arrays. An rppd difference adder with a gain of 4
 amplifies the difference, an error integrator compares it with VSET, and an NMOS source
 follower drives the PA's V_APC input. The hold resistors R_f are rhigh, so the adder gain rises
@@ -16,10 +16,10 @@ alone is too small.
 
 ```
 RFIN --C_in--> Q_rect emitter --R_f--+--> V_DET --+
-               (12 units, 30 uA)     C_hold       |  adder, G = 4      integrator          follower
+               (24 units, 30 uA)     C_hold       |  adder, G = 4      integrator          follower
                                                   +--> V_A ---R_int--> (-) opamp --> gate --> VAPC
                Q_ref emitter --R_f--+--> V_REF --+  VSET --R_set--+--> (+)  C_int         10k || 20p
-               (12 units, 48 uA)    C_hold                 C_set
+               (24 units, 48 uA)    C_hold                 C_set
 ```
 
 The detector core (both HBT arrays, C_in, the VB decoupling, R_f, C_hold, the adder resistors
@@ -53,70 +53,67 @@ corner and sample. The datasheet is doc/datasheet.md.
 
 ## Results
 
-The figures below are from the CI run of commit 4d0a062 on a clean clone with an empty HOME
-(`bash .ci/run`, 3383 s of wall time and 260 CPU minutes on 8 cores, beside a loop15
-mismatch run on the same cores). The detector core configuration ended in SIGNOFF PASS. The
-loop configuration ended in SIGNOFF FAIL with 29 of its 30 items met: the offset bench's two
-rows gave no value, because its plateaus of 0.3 us did not settle within its own 0.05 dB check
-once the adder had its feedback lead. Commit 6fdd593 holds each plateau for 0.5 us, and the
-bench then read sigma 0.343 dB and a worst sample of -0.835 dB over its ten CI samples
-(`signoff sim signoff/sispac.toml offset15 --corner tt --samples 10`, extracted core). The
-whole CI was started again on that commit, and its result is not in these docs.
+The figures below are from the CI run of commit f1095d5 on a clean clone with an empty HOME
+(`bash .ci/run`, 1468 s of wall time and 179.0 CPU minutes on 8 cores, as the run printed
+them). The detector core configuration ended in SIGNOFF PASS: DRC with zero errors, LVS with
+71 devices and 8 ports on 61,423 um2, its detector step row, and the core's missing via caught.
+The loop configuration ended in SIGNOFF OPEN, with 30 of its 31 spec items met and both circuit
+faults caught (the adder's Miller node and the V_APC range slip). The open item is
+offset_err_15dbm_sigma: its ten fixed-seed samples read 0.406 dB against 0.4 dB, although the
+same bench reads 0.262 dB over 100 samples, and the row stands in signoff/pending (below).
 
 Every transistor row simulates the detector core from its extracted layout, with the bias,
 op-amps, loop filter and follower as schematics, which is why the sign-off table reads "met on
 the schematic". Typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with wcs resistors,
 capacitors and HBTs; fast is ff, 3.6 V, 85 C with bcs. The worst value is the one nearest its
-limit over the three corners, and over ten mismatch samples where the row has them. The
-margin column gives the single-pair core of the CI run of commit b76e606 first and the arrayed
-core second.
+limit over the three corners, and over ten mismatch samples where the row has them. The margin
+is the distance of the worst value from its limit.
 
-| row | limit | typical | worst | where | margin, single pair / arrays |
+| row | limit | typical | worst | where | margin |
 |---|---|---|---|---|---|
-| PA output error at 15 dBm | +-1.5 dB | -0.118 dB | -0.464 dB | fast | 1.13 / 1.04 dB |
-| PA output error at 23 dBm | +-1.0 dB | -0.096 dB | -0.190 dB | fast | 0.85 / 0.81 dB |
-| PA output error at 29 dBm | +-1.0 dB | | -0.277 dB | fast | 0.76 / 0.72 dB |
-| settling from TXEN, 15 dBm | 10 us | 3.37 us | 4.18 us | fast | 5.68 / 5.82 us |
-| settling from TXEN, 23 dBm | 10 us | 1.23 us | 1.28 us | slow | 8.61 / 8.72 us |
-| settling from TXEN, 29 dBm | 10 us | 0.76 us | 0.84 us | slow | 9.05 / 9.16 us |
-| excursion above target, 15 / 23 / 29 dBm | 1 dB | | 0.081 / 0.009 / 0.125 dB | slow | 0.73 / 0.88 dB |
-| overshoot of a 1 dB step at 25 dBm | 20% | 1.96% | 5.06% | fast | 20 / 14.9% |
-| adder phase margin | 45 deg | 82.7 deg | 78.1 deg | fast | 19.2 / 33.1 deg |
-| integrator phase margin | 45 deg | 97.2 deg | 93.1 deg | fast | 48.1 / 48.1 deg |
-| supply current at 29 dBm | 1.6 mA | 0.608 mA | | typical only | 0.99 / 0.99 mA |
-| peak HBT V_CE | 1.2 V | | 0.835 V | slow | 0.31 / 0.37 V |
-| detector drift at 0 dBm | +-0.5 dB | -0.014 dB | -0.041 dB | fast | 0.45 / 0.46 dB |
-| detector drift at 0 dBm, mismatch | +-0.5 dB | | -0.016 dB | sample 8 | 0.43 / 0.48 dB |
-| detector drift at -15 dBm | +-1.5 dB | +0.100 dB | +0.142 dB | slow | 1.33 / 1.36 dB |
-| detector drift at -15 dBm, mismatch | +-1.5 dB | | +0.207 dB | sample 6 | 1.05 / 1.29 dB |
-| detector 15 dB step, 10 to 90% | 1 us | 0.232 us | 0.265 us | slow | 0.83 / 0.73 us |
-| model against transistors, settled output | 0.3 dB | 0.049 dB | 0.049 dB | tt | 0.26 / 0.25 dB |
-| pedestal, V_APC 0.5 us after TXEN (project row) | 0.70 to 0.90 V | | 0.742 V | fast | 0.040 / 0.042 V |
-| follower gate below VDD at 29 dBm (project row) | at least 0.2 V | | 0.538 V | slow | 0.325 / 0.338 V |
-| pedestal loop phase margin (project row) | 45 deg | | 84.6 deg | fast | 39.6 / 39.6 deg |
-| model minus transistor settling at 15 dBm (model) | +-0.5 us | | +0.109 us | fast | 0.41 / 0.39 us |
-| model minus transistor pedestal at 15 dBm (model) | +-20 mV | | +2.8 mV | fast | 16.8 / 17.2 mV |
-| model's settled error at 15 dBm (model) | +-1.5 dB | | -0.508 dB | fast | 1.09 / 0.99 dB |
-| model's settled error at 23 dBm (model) | +-1.0 dB | | -0.217 dB | fast | 0.87 / 0.78 dB |
-| model's settled error at 29 dBm (model) | +-1.0 dB | | -0.301 dB | fast | 0.77 / 0.70 dB |
+| PA output error at 15 dBm | +-1.5 dB | +0.020 dB | -0.324 dB | fast | 1.18 dB |
+| PA output error at 23 dBm | +-1.0 dB | +0.018 dB | +0.117 dB | slow | 0.88 dB |
+| PA output error at 29 dBm | +-1.0 dB | +0.014 dB | +0.234 dB | slow | 0.77 dB |
+| settling from TXEN, 15 dBm | 10 us | 3.38 us | 4.18 us | fast | 5.82 us |
+| settling from TXEN, 23 dBm | 10 us | 1.32 us | 1.36 us | slow | 8.64 us |
+| settling from TXEN, 29 dBm | 10 us | 0.86 us | 0.92 us | slow | 9.08 us |
+| excursion above target, 15 / 23 / 29 dBm | 1 dB | 0.020 / 0.019 / 0.014 dB | 0.214 / 0.118 / 0.234 dB | slow | 0.77 dB |
+| overshoot of a 1 dB step at 25 dBm | 20% | 0.019% | 0.062% | slow | 19.9% |
+| adder phase margin | 45 deg | 86.3 deg | 75.3 deg | fast | 30.3 deg |
+| integrator phase margin | 45 deg | 77.2 deg | 72.3 deg | fast | 27.3 deg |
+| supply current at 29 dBm | 1.6 mA | 0.609 mA | | typical only | 0.99 mA |
+| peak HBT V_CE | 1.2 V | 0.758 V | 0.835 V | slow | 0.37 V |
+| detector drift at 0 dBm | +-0.5 dB | -0.021 dB | -0.044 dB | slow | 0.46 dB |
+| detector drift at 0 dBm, mismatch | +-0.5 dB | | -0.034 dB | sample 2 | 0.47 dB |
+| detector drift at -15 dBm | +-1.5 dB | +0.116 dB | +0.152 dB | slow | 1.35 dB |
+| detector drift at -15 dBm, mismatch | +-1.5 dB | | +0.213 dB | sample 2 | 1.29 dB |
+| detector 15 dB step, 10 to 90% | 1 us | 0.157 us | 0.198 us | slow | 0.80 us |
+| offset bench error sigma at 15 dBm, ten samples | 0.4 dB | | 0.406 dB | typical | missed by 0.006 dB |
+| model against transistors, settled output | 0.3 dB | 0.046 dB | 0.053 dB | slow | 0.25 dB |
+| model's settled error at 15 dBm (model) | +-1.5 dB | -0.058 dB | -0.407 dB | fast | 1.09 dB |
+| model's settled error at 23 dBm (model) | +-1.0 dB | -0.001 dB | -0.087 dB | fast | 0.91 dB |
+| model's settled error at 29 dBm (model) | +-1.0 dB | -0.009 dB | +0.179 dB | slow | 0.82 dB |
+| pedestal, V_APC 0.5 us after TXEN (project row) | 0.70 to 0.90 V | 0.799 V | 0.740 V | fast | 0.040 V |
+| follower gate below VDD at 29 dBm (project row) | at least 0.2 V | 0.946 V | 0.527 V | slow | 0.327 V |
+| pedestal loop phase margin (project row) | 45 deg | 72.2 deg | 68.0 deg | fast | 23.0 deg |
+| model's V_APC at the top of its range (project row) | at least 1.45 V | 2.186 V | 1.854 V | slow | 0.40 V |
+| model minus transistor settling at 15 dBm (project row) | +-0.5 us | +0.065 us | +0.087 us | slow | 0.41 us |
+| model minus transistor pedestal at 15 dBm (project row) | +-20 mV | +1.0 mV | +4.5 mV | fast | 15.5 mV |
 
-Blank typical cells were not taken from that run's table. Every stretch row was met: drift at
-0 dBm within +-0.25 dB, settling within 5 us and the model's agreement within 0.1 dB. The
-overshoot rose from 0.011% to 5.06% at fast, because the detector is slower (its step from
-0.17 to 0.27 us at slow), and stays well inside 20%. Both circuit faults were caught in that
-run (2 of 2), and the core's missing via failed LVS. The drawn core passed DRC with zero errors
-and LVS with 47 devices and 8 ports on 61,423 um2.
+Every stretch row was met: settling within 5 us (4.18 us at fast), drift at 0 dBm within
++-0.25 dB, the model's agreement within 0.1 dB, and the worst of the offset bench's ten samples
+within +-1.5 dB (+0.721 dB). The adder's Miller capacitor of 0.86 pF and nulling resistor of
+49 kohm took the step row's overshoot from 5.06% at fast to at most 0.062% over the corners, and
+a PA 30% steeper than the bench's gives at most 2.2% (`make steep-pa`, design notes "Loop phase
+margin with the arrayed core", an estimated loop margin of 67 to 72 deg).
 
-Matching is the reason for the arrays. Over 30 fixed-seed samples at typical the 15 dBm loop
-read sigma 0.382 dB, a mean of -0.153 dB and a worst sample of -0.891 dB, every sample inside
-+-1.5 dB and settled within 5.87 us (`make mismatch-loop15` on commit 4d0a062, extracted
-core), against sigma 1.86 dB and four misses in ten on the single pair. The offset bench's
-100-sample run, the other loops and corners under mismatch, the model bench under mismatch,
-drift with 50 samples, the crossings, the burst record and the datasheet plots were not run
-again on this circuit, and the crossing, burst and datasheet records still describe the single
-pair. The CI run took 260 CPU minutes against a budget of 180, mostly because the extracted
-core keeps the 24 dummy HBTs of its ring (a drift run took 245 CPU seconds with them and 180
-without). Both items stand in signoff/pending.
+MISMATCH_PARAGRAPH
+
+Two items stand in signoff/pending. offset_err_15dbm_sigma is above its 0.4 dB on the CI's ten
+samples, as above, with no lever inside the CPU budget that moves the sigma by more than about
+4% (mismatch notes). cpu_budget: the run took 179.0 CPU minutes, inside the 180 that a CI run
+may take but above the 150 that leave the shutdown mode room; the levers taken and those
+declined are costed in the design notes.
 
 ## Use
 
@@ -144,7 +141,9 @@ Other targets, outside CI:
 | `make vset` | regenerates the VSET table from the typical detector sweep (sweeps/datasheet.toml) |
 | `make datasheet` | runs the detector sweep at -40, 27 and 85 C and the model's transfer at typical, and draws the datasheet's PNGs into doc/, with the loop curves from the sign-off run in SIGNOFF_RUN |
 | `make crossings` | each block's shortest bench at the three crossings of sweeps/crossings.toml |
-| `make -k mismatch` | loop15 with 30 samples, loop23 and loop29 with 6, the offset bench with 100, the model bench with 3 and drift with 50, at typical (sweeps/mismatch.toml), and loop15 with 6 at the slow and fast corners (sweeps/mismatch_corners.toml); -k keeps going past a run with a miss |
+| `make -k mismatch` | loop15 with 30 samples, loop23 and loop29 with 6, the offset bench with 100, the model bench with 3 and drift with 50, at typical (sweeps/mismatch.toml), and loop15 with 6 at the slow and fast corners (sweeps/mismatch_corners.toml); -k keeps going past a run with a miss; each run is also a target of its own, such as `make mismatch-offset15` |
+| `make steep-pa` | the step bench at the three corners with the bench PA and with a PA 30% steeper (sweeps/steep_pa.toml), for the loop's margin estimate in the design notes |
+| `signoff sim sweeps/offset_budget.toml offset_budget --corner tt --samples 0 --schematic` | the DC offset budget: each device's share of the offset at V_A at 15 dBm (the point bench offset_point of the same file reads one sample's offset in about 35 CPU seconds) |
 
 Tools needed: ngspice 45 with the kit's OSDI models, OpenVAF, the ihp-sg13g2 kit under PDK_ROOT,
 Python 3.11 with the packages in requirements.txt, KLayout's Python module (PYTHON_EXE, else

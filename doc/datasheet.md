@@ -5,11 +5,11 @@ coupled sample of the PA output with a set voltage and drives the PA's control i
 so that the PA output is held within 1 dB of its target from 15 to 29 dBm over a 3.0 to 3.6 V
 supply and -40 to 85 C.
 
-The detector is a grounded-base rectifier of twelve npn13G2 units at 30 uA in all, beside a
-matched reference of twelve units at 48 uA (N = 1.6). The difference of their emitter voltages
+The detector is a grounded-base rectifier of 24 npn13G2 units at 30 uA in all, beside a
+matched reference of 24 units at 48 uA (N = 1.6). The difference of their emitter voltages
 cancels V_BE and its process spread and leaves the PTAT term phi ln N, which offsets the
-rectifier's temperature coefficient. The units are separate instances in a common-centroid
-array on one VB node, because the kit's V_BE spread is drawn once per instance. An rppd difference adder with a gain of 4 amplifies the difference to V_A, an
+rectifier's temperature coefficient. The units are separate instances in a 6 by 8
+checkerboard on one VB node, because the kit's V_BE spread is drawn once per instance. An rppd difference adder with a gain of 4 amplifies the difference to V_A, an
 error integrator compares V_A with VSET, and an NMOS source follower drives V_APC. The hold
 resistors R_f are rhigh, so the adder gain rises by about 490 ppm/K and cancels the fall of the
 rectified term at high input. With TXEN low, V_APC is 0 V and the integrator is held at a
@@ -17,10 +17,10 @@ rectified term at high input. With TXEN low, V_APC is 0 V and the integrator is 
 
 ```
 RFIN --C_in--> Q_rect emitter --R_f--+--> V_DET --+
-               (12 units, 30 uA)     C_hold       |  adder, G = 4      integrator          follower
+               (24 units, 30 uA)     C_hold       |  adder, G = 4      integrator          follower
                                                   +--> V_A ---R_int--> (-) opamp --> gate --> VAPC
                Q_ref emitter --R_f--+--> V_REF --+  VSET --R_set--+--> (+)  C_int         10k || 20p
-               (12 units, 48 uA)    C_hold                 C_set
+               (24 units, 48 uA)    C_hold                 C_set
 ```
 
 The detector core (both HBT arrays, C_in, the VB decoupling, R_f, C_hold, the adder resistors
@@ -48,16 +48,14 @@ two op-amps, the loop filter and the follower are not drawn yet.
 | available power at RFIN | -15 | | -1 | dBm |
 | carrier frequency | | 1.8 | | GHz |
 | PA output target | 15 | | 29 | dBm |
-| VSET | 0.127 | | 0.861 | V |
+| VSET | 0.127 | | 0.852 | V |
 | load on VAPC | | 10 kohm in parallel with 20 pF | | |
 
 Only the 1.8 GHz carrier has been simulated.
 
 ## Electrical characteristics
 
-The table below still describes the single-pair core. The arrayed core's figures, from the CI
-run of commit 4d0a062, are in the README beside these, and this table and the plots have not
-been drawn again from that run. The figures are from the CI sign-off run of commit b76e606 (`bash .ci/run` on a clean clone
+The figures are from the CI sign-off run of commit f1095d5 (`bash .ci/run` on a clean clone
 with an empty HOME). Every transistor row simulates the detector core from its extracted
 layout, with the bias cell, op-amps, loop filter and follower as schematics. The model rows
 come from the envelope model, whose parameters are fitted at each corner to block runs of the
@@ -69,39 +67,41 @@ row has them.
 
 | characteristic | limit | typical | worst | where | view |
 |---|---|---|---|---|---|
-| PA output error at 15 dBm | +-1.5 dB | +0.005 dB | -0.371 dB | fast | extracted core |
-| PA output error at 23 dBm | +-1.0 dB | +0.007 dB | +0.146 dB | slow | extracted core |
-| PA output error at 29 dBm | +-1.0 dB | +0.002 dB | +0.245 dB | slow | extracted core |
-| settling from TXEN to within 1 dB, 15 dBm | 10 us | 3.49 us | 4.32 us | fast | extracted core |
-| settling from TXEN to within 1 dB, 23 dBm | 10 us | 1.35 us | 1.39 us | slow | extracted core |
-| settling from TXEN to within 1 dB, 29 dBm | 10 us | 0.87 us | 0.95 us | slow | extracted core |
-| excursion above target, 15 / 23 / 29 dBm | 1 dB | 0.005 / 0.007 / 0.003 dB | 0.269 / 0.146 / 0.245 dB | slow | extracted core |
-| overshoot of a 1 dB target step at 25 dBm | 20% | 0.004% | 0.011% | slow | extracted core |
-| adder phase margin, lowest of V_A 0.14, 0.40, 0.88 V | 45 deg | 66.1 deg | 64.2 deg | slow | extracted core |
-| integrator phase margin, lowest of V_APC 0.80, 1.10, 1.45 V | 45 deg | 97.2 deg | 93.1 deg | fast | extracted core |
-| supply current at 29 dBm | 1.6 mA | 0.608 mA | | typical only | extracted core |
-| peak HBT V_CE | 1.2 V | 0.820 V | 0.888 V | slow | extracted core |
-| detector drift referred to input at 0 dBm | +-0.5 dB | -0.020 dB | -0.050 dB | slow | extracted core |
-| detector drift at 0 dBm, mismatch | +-0.5 dB | | -0.067 dB | sample 10 | extracted core |
-| detector drift referred to input at -15 dBm | +-1.5 dB | +0.131 dB | +0.166 dB | slow | extracted core |
-| detector drift at -15 dBm, mismatch | +-1.5 dB | | +0.454 dB | sample 10 | extracted core |
-| detector response to a 15 dB input step, 10 to 90% | 1 us | 0.150 us | 0.169 us | slow | extracted core |
-| pedestal, V_APC 0.5 us after TXEN | 0.70 to 0.90 V | 0.798 V | 0.740 V | fast | extracted core |
-| follower gate below VDD at 29 dBm | at least 0.2 V | 0.947 V | 0.525 V | slow | extracted core |
-| pedestal loop phase margin, TXEN low | 45 deg | 88.0 deg | 84.6 deg | fast | extracted core |
-| model against transistors, settled output at 15, 23, 29 dBm | 0.3 dB | 0.042 dB | 0.042 dB | tt | model and extracted core |
-| model minus transistor settling at 15 dBm | project row, +-0.5 us | +0.080 us | +0.088 us | fast | model and extracted core |
-| model minus transistor pedestal at 15 dBm | project row, +-20 mV | +0.6 mV | +3.2 mV | fast | model and extracted core |
-| model's settled error at 15 dBm | +-1.5 dB | -0.036 dB | -0.406 dB | fast | model |
-| model's settled error at 23 dBm | +-1.0 dB | -0.010 dB | +0.132 dB | slow | model |
-| model's settled error at 29 dBm | +-1.0 dB | -0.012 dB | +0.234 dB | slow | model |
+| PA output error at 15 dBm | +-1.5 dB | +0.020 dB | -0.324 dB | fast | extracted core |
+| PA output error at 23 dBm | +-1.0 dB | +0.018 dB | +0.117 dB | slow | extracted core |
+| PA output error at 29 dBm | +-1.0 dB | +0.014 dB | +0.234 dB | slow | extracted core |
+| settling from TXEN to within 1 dB, 15 dBm | 10 us | 3.38 us | 4.18 us | fast | extracted core |
+| settling from TXEN to within 1 dB, 23 dBm | 10 us | 1.32 us | 1.36 us | slow | extracted core |
+| settling from TXEN to within 1 dB, 29 dBm | 10 us | 0.86 us | 0.92 us | slow | extracted core |
+| excursion above target, 15 / 23 / 29 dBm | 1 dB | 0.020 / 0.019 / 0.014 dB | 0.214 / 0.118 / 0.234 dB | slow | extracted core |
+| overshoot of a 1 dB target step at 25 dBm | 20% | 0.019% | 0.062% | slow | extracted core |
+| adder phase margin, lowest of V_A 0.14, 0.40, 0.88 V | 45 deg | 86.3 deg | 75.3 deg | fast | extracted core |
+| integrator phase margin, lowest of V_APC 0.80, 1.10, 1.45 V | 45 deg | 77.2 deg | 72.3 deg | fast | extracted core |
+| supply current at 29 dBm | 1.6 mA | 0.609 mA | | typical only | extracted core |
+| peak HBT V_CE | 1.2 V | 0.758 V | 0.835 V | slow | extracted core |
+| detector drift referred to input at 0 dBm | +-0.5 dB | -0.021 dB | -0.044 dB | slow | extracted core |
+| detector drift at 0 dBm, mismatch | +-0.5 dB | | -0.034 dB | sample 2 | extracted core |
+| detector drift referred to input at -15 dBm | +-1.5 dB | +0.116 dB | +0.152 dB | slow | extracted core |
+| detector drift at -15 dBm, mismatch | +-1.5 dB | | +0.213 dB | sample 2 | extracted core |
+| detector response to a 15 dB input step, 10 to 90% | 1 us | 0.157 us | 0.198 us | slow | extracted core |
+| loop's static error at 15 dBm, sigma of ten samples, offset bench | 0.4 dB | 0.406 dB | | typical only | extracted core, missed |
+| pedestal, V_APC 0.5 us after TXEN | 0.70 to 0.90 V | 0.799 V | 0.740 V | fast | extracted core |
+| follower gate below VDD at 29 dBm | at least 0.2 V | 0.946 V | 0.527 V | slow | extracted core |
+| pedestal loop phase margin, TXEN low | 45 deg | 72.2 deg | 68.0 deg | fast | extracted core |
+| model against transistors, settled output at 15, 23, 29 dBm | 0.3 dB | 0.046 dB | 0.053 dB | slow | model and extracted core |
+| model minus transistor settling at 15 dBm | project row, +-0.5 us | +0.065 us | +0.087 us | slow | model and extracted core |
+| model minus transistor pedestal at 15 dBm | project row, +-20 mV | +1.0 mV | +4.5 mV | fast | model and extracted core |
+| model's V_APC at the top of its range, fitted to the V_APC path run | project row, at least 1.45 V | 2.186 V | 1.854 V | slow | model and extracted core |
+| model's settled error at 15 dBm | +-1.5 dB | -0.058 dB | -0.407 dB | fast | model |
+| model's settled error at 23 dBm | +-1.0 dB | -0.001 dB | -0.087 dB | fast | model |
+| model's settled error at 29 dBm | +-1.0 dB | -0.009 dB | +0.179 dB | slow | model |
 
 Drift is taken at each corner against the same corner's 27 C curve, with no trim. Every stretch
 row is met at every corner: drift at 0 dBm within +-0.25 dB, settling within 5 us, and the
-model's agreement within the 0.1 dB aim (0.032 to 0.042 dB over the corners). The
-crossings of process, supply and temperature are recorded in the crossing record
-(doc/crossings.md), and the mismatch runs with 50 drift samples and 10 loop samples in the
-mismatch record (doc/mismatch.md).
+model's agreement within the 0.1 dB aim (0.041 to 0.053 dB over the corners). The offset row
+is missed on its ten CI samples (0.406 dB), while the same bench reads a sigma of 0.262 dB over
+100 samples (the mismatch notes). The crossing record still describes the single-pair core and
+was not run again.
 
 ## Typical curves
 
@@ -111,23 +111,25 @@ The PNGs below are generated by `make datasheet` (tools/datasheet.py) and commit
 
 V_A against the available power at RFIN at -40, 27 and 85 C. The curve is from the detsweep
 bench of sweeps/datasheet.toml at tt, with the detector core extracted and the bias cell and
-adder op-amp as schematics, run by tools/datasheet.py on commit b5bea3d. Each point is the
-mean of V_A over the second half of a 0.4 us plateau. The 27 C curve is the one that the
-VSET table is taken from.
+adder op-amp as schematics, run by tools/datasheet.py on the cells and benches of commit
+f1095d5 (`make datasheet` with SIGNOFF_RUN set to that commit's CI run, 18.9 CPU minutes). Each
+point is the mean of V_A over the last 0.1 us of a 0.8 us plateau. The 27 C curve is the one
+that the VSET table is taken from, and this run gives the table's values to every printed
+digit.
 
 ![Detector drift](detector_drift.png)
 
 Drift referred to input at -40 and 85 C, from the same run. Each temperature is read against
 the 27 C curve through its local slope, as the drift rows define it. The bars mark the
-limits at 0 and -15 dBm. At those two levels the run reads -0.020 and -0.006 dB at 0 dBm and
--0.026 and +0.131 dB at -15 dBm (-40 and 85 C), in line with the drift bench at typical in
-the CI sign-off run of commit 372849a (-0.020 and +0.131 dB as worst values). Between the two
-levels the drift stays within 0.12 dB.
+limits at 0 and -15 dBm. At those two levels the run reads -0.023 and +0.009 dB at 0 dBm and
++0.007 and +0.122 dB at -15 dBm (-40 and 85 C), in line with the drift bench at typical in
+the CI sign-off run of commit f1095d5 (-0.021 and +0.116 dB as worst values). Between the two
+levels the drift stays within 0.14 dB.
 
 ![Loop transients](loop_transients.png)
 
 PA output against time from the TXEN edge at 15, 23 and 29 dBm at the typical, slow and fast
-corners, from the loop benches of the CI sign-off run of commit b76e606 (extracted core). Each
+corners, from the loop benches of the CI sign-off run of commit f1095d5 (extracted core). Each
 loop starts from the 0.80 V pedestal, and 15 dBm, the target of lowest loop gain, is the
 slowest.
 
@@ -135,31 +137,33 @@ slowest.
 
 Settled PA output minus the target. The points are the transistor loops of the same sign-off
 run at the three corners (extracted core). The line is the envelope model at every target of
-the VSET table at tt, from `signoff sim sweeps/datasheet.toml transfer --corner tt` on commit
-b5bea3d, with its parameters fitted at tt. tools/datasheet.py drew both plots from those two
-runs.
+the VSET table at tt, from `signoff sim sweeps/datasheet.toml transfer --corner tt` on the
+cells and benches of commit f1095d5, with its parameters fitted at tt; it reads within 0.02 dB
+of every target. tools/datasheet.py drew both plots from those two runs.
 
 ![Burst sequence](bursts.png)
 
 Nine GSM slots through the envelope model at tt, one 577 us slot in each 4.615 ms frame, with
 the target stepping from 15 to 29 dBm and back to 15 dBm. The off-time is cut out. Every slot
-starts from the same pedestal and settles without excursion. The run (`make bursts` on commit
-b9e572c) and its figures at the three corners are in the burst record (doc/bursts.md).
+starts from the same pedestal and settles without excursion. The run (`make bursts` on the
+cells and benches of commit f1095d5) and its figures at the three corners are in the burst
+record.
 
 ![Detector core layout](detector_core_layout.png)
 
 The drawn detector core, 61,423 um2, built by `make layout` and drawn by layout/render_png.py
-on commit bb4b87a. C_f is the small MIM above the right end of the adder rows.
+on commit 9290e80. C_f is the small MIM above the right end of the adder rows.
 
 ## Envelope model
 
-The model runs the loop without the RF carrier, so a 15 us loop at 23 dBm at typical took
-0.026 s of CPU against 277 s for the transistors, a ratio of about 10,600 (`make model-speed`
-on commit b5bea3d). Its detector is the rectifier formula plus G phi ln N with phi from the
-run's own temperature, and the fit at typical gives G = 4.38 (adder gain times the emitter's
-ideality), N = 1.49 and an emitter swing of 0.84 V per volt at RFIN, within 1.1 mV of the
-block run from -28 to 0 dBm. The block runs, the fit and the model loops are repeated at
-every corner by the envelope and model benches of the sign-off configuration.
+The model runs the loop without the RF carrier. A 15 us loop at 23 dBm at typical took 0.026 s
+of CPU against 277 s for the transistors, a ratio of about 10,600 (`make model-speed` on commit
+b5bea3d, the single-pair core; not run again on the arrayed core). Its detector is the
+rectifier formula plus G phi ln N with phi from the run's own temperature. On the cells of
+commit f1095d5 the fit at typical gives G = 4.06 (adder gain times the emitter's ideality),
+N = 1.53 and an emitter swing of 0.89 V per volt at RFIN, within 0.26 mV of the detector block
+run (the transfer run above). The block runs, the fit and the model loops are repeated at every
+corner by the model bench of the sign-off configuration.
 
 ## Application notes
 
@@ -169,12 +173,12 @@ The loop settles where V_A equals VSET, so VSET for a target is the 27 C detecto
 target less the coupling loss. The table below (benches/lib/vset.inc) is generated by `make
 vset` (tools/vset_table.py) from the 27 C figures of the detsweep run at tt on the extracted
 core, and is used unchanged at every corner and mismatch sample. It was generated on commit
-ece63b2, the arrayed core with C_f drawn.
+9290e80 from the sweep of commit 6b2d5cc, the drawn core of 24 units a side.
 
 | target (dBm) | 15 | 17 | 19 | 21 | 23 | 25 | 26 | 27 | 29 |
 |---|---|---|---|---|---|---|---|---|---|
 | RFIN (dBm) | -15 | -13 | -11 | -9 | -7 | -5 | -4 | -3 | -1 |
-| VSET (V) | 0.12722 | 0.16625 | 0.21943 | 0.29078 | 0.38362 | 0.50396 | 0.57692 | 0.66005 | 0.86069 |
+| VSET (V) | 0.12673 | 0.16525 | 0.21793 | 0.28862 | 0.38054 | 0.49965 | 0.57180 | 0.65402 | 0.85207 |
 
 A board with another coupling loss needs its own table, read from the same curve.
 
@@ -225,13 +229,12 @@ not the sensing element. The patent named in the thesis has not been examined fo
 
 ## Not met yet
 
-Two items stand in signoff/pending. The matching goal (sigma at most 0.4 dB at 15 dBm) is shown
-on loop15 alone, 0.382 dB over 30 samples at typical with no sample outside +-1.5 dB (`make
-mismatch-loop15` on commit 4d0a062), and the 100-sample offset bench run and the other
-mismatch runs are not made yet. The CI run took 260 CPU minutes against 180, mostly for the 24
-dummy HBTs that the extracted core keeps.
+Two items stand in signoff/pending. The offset row's ten CI samples read a sigma of 0.406 dB
+against 0.4 dB, while the bench reads 0.262 dB (95% interval 0.230 to 0.304 dB) over 100
+samples at typical; the mismatch notes give the draw and the levers. The CI run took 179.0 CPU
+minutes, inside the 180 that a run may take and above the 150 that leave the shutdown mode room.
 
-Not run: the loop, step and AC benches under mismatch beyond loop15, mismatch at the slow and
-fast corners, the burst sequence on the transistors, antenna and density checks, and
-extraction of wire resistance (the extraction is capacitance only). The bias cell, op-amps,
-loop filter and follower are not drawn.
+Not run: the step and AC benches under mismatch, the burst sequence on the transistors, the
+crossings on the arrayed core, antenna and density checks, and extraction of wire resistance
+(the extraction is capacitance only). The bias cell, op-amps, loop filter and follower are not
+drawn.

@@ -659,3 +659,62 @@ signoff/sispac.toml vapc_path --corner tt,slow,fast --samples 0`, extracted core
   NMOS alone, as the loop filter's switches are. In the path run the model then reaches 1.50,
   1.10 and 1.89 V at tt, slow and fast, with follower fits within 3.2, 4.9 and 2.6 mV, and the
   row fails at the slow corner (`signoff sim` of vapc_path on a patched copy of the tree).
+
+## Sign-off run on a clean clone at 179 CPU minutes
+
+The CI run of commit f1095d5 on a clean clone with an empty HOME took 179.0 CPU minutes and
+1468 s of wall time on 8 cores (`bash .ci/run`, as printed by the run), against 224 CPU minutes
+for the arrayed core before these cuts. That is inside the 180 that a CI run may take, by one
+minute, and 29 minutes above the 150 aim. The wall time of each bench's runs in that CI, summed
+from the times its run folders were written (up to 11 runs at once on 8 cores, so they sum to
+203 minutes against 179 of CPU):
+
+| bench | runs | wall minutes |
+|---|---|---|
+| model (three transistor loops, detector and path block runs, at three corners) | 3 | 50.9 |
+| drift | 13 | 38.5 |
+| loop29 | 3 | 29.4 |
+| loop23 | 3 | 25.7 |
+| loop15 | 3 | 22.0 |
+| offset15 | 10 | 20.8 |
+| step | 3 | 11.0 |
+| detstep | 3 | 4.7 |
+| vapc_path, AC benches and both faults' reruns | 18 | 0.5 |
+
+Levers costed and not taken:
+
+- Model bench loops at 23 and 29 dBm cut from 3.5 to 2.5 us after TXEN (about 5 CPU minutes,
+  estimated from the run's wall times). Their last microsecond would then sit 1.5 to 2.5 us after TXEN, where the loop benches of the
+  same CI run are still 0.25 dB (23 dBm) and 0.16 dB (29 dBm) below their settled output at the
+  slow corner, so the agreement would no longer compare settled outputs.
+- Trapezoidal integration and reltol 2e-3 (each about 7% off one trial run at tt, deck not
+  kept) and a 75 ps step limit (13%, which moves the 0 dBm drift plateau by 4 mV). Each moves
+  every figure, the offset bench's ten samples among them, and the offset bench shares its
+  solver options with loop15.
+- More HBT units a side, each about 0.67% of every carrier run.
+
+## Offset row above 0.4 dB on its ten-sample draw
+
+With 24 units a side and the integrator op-amp's 10u/4u mirror, the offset bench read a sigma of
+0.262 dB over its 100 fixed-seed samples at typical (`make mismatch-offset15` on the cells of
+commit 2515501, extracted core), but its first ten samples, the ones that CI draws for
+offset_err_15dbm_sigma, read 0.406 dB against the row's 0.4 dB. The cause is the draw: in those
+ten samples the arrays' area factors spread V_A by 4.4 mV against 3.0 mV for the population, and
+samples 2 and 5 (-0.634 and +0.721 dB) carry most of it. At 0.262 dB such a draw comes about once
+in 80. The mismatch notes give the per-sample figures.
+
+Attempts recorded for this row since the arrays landed:
+
+1. 24 units a side in place of twelve (arrays 4.26 to 3.01 mV at V_A), measured over 30 samples
+   on a schematic trial at 0.201 dB, then drawn and extracted at 0.262 dB over 100.
+2. The integrator op-amp's mirror 40u/1u to 10u/4u (2.60 to 1.43 mV), which left the
+   integrator's phase margin at 72 to 82 deg and the pedestal loop's at 68 to 76 deg over the
+   corners.
+3. The integrator op-amp's offset halved, computed from each sample's printed integrator
+   difference: 0.379 dB over the CI's ten samples and 0.252 dB over 100. It needs four times
+   the pair's gate charge, which brings back the set-point kick at the TXEN edge, so it was
+   not built.
+
+No fix is taken. Reordering devices or changing the seed would only draw another ten samples,
+more units cost CPU that CI does not have, and the op-amps' levers move the sigma by at most
+about 4%. The row stays in signoff/pending with its figures.

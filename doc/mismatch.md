@@ -127,8 +127,75 @@ own detector sweep (`signoff sim sweeps/datasheet.toml detsweep --corner tt --sa
 --schematic`, about 75 CPU seconds a sample). It read a sigma of 0.201 dB (95% interval 0.160
 to 0.271 dB), a mean of +0.058 dB and a worst sample of +0.510 dB, at a slope of 16.87 mV/dB. These 30 draws spread the offset
 at V_A by 3.43 mV, against 3.85 mV for the population, and the budget bench's sensitivities
-applied to the same draws predict 3.44 mV, within 0.08 mV rms sample by sample. The 100-sample
-run was not made on this circuit, and the 24-unit core is neither drawn nor extracted here.
+applied to the same draws predict 3.44 mV, within 0.08 mV rms sample by sample. That trial
+core was neither drawn nor extracted.
+
+### 100 samples on the drawn core
+
+The core of 24 units a side was then drawn (a 6 by 8 checkerboard with no dummy HBTs) and the
+VSET table taken again from its extracted sweep. `make mismatch-offset15` ran the offset bench
+over the fixed-seed samples 1 to 100 at typical on the cells, benches and layout of commit
+2515501, which are unchanged up to the commit that the README's results name (extracted core,
+bias, op-amps, loop filter and follower as schematics). It took 978 s of wall time and 121 CPU
+minutes on 8 cores, about 73 CPU seconds a sample.
+
+| figure | value |
+|---|---|
+| sigma of err_db over 100 samples | 0.262 dB (95% interval 0.230 to 0.304 dB) |
+| mean | +0.009 dB |
+| worst sample | +0.721 dB (sample 5), lowest -0.634 dB (sample 2) |
+| samples outside +-1.5 dB | 0 of 100 |
+| sigma of V_A at -15 dBm | 4.01 mV |
+| sigma of the integrator op-amp's input difference | 1.27 mV |
+| local slope at -15 dBm | 16.07 to 16.16 mV/dB |
+
+The 0.262 dB is 4.2 mV at V_A, against 3.85 mV from the budget, and its interval holds 0.3 dB
+only up to its upper end (0.304 dB). With the mean at +0.009 dB, about 1.4 parts in 10,000 lie
+outside +-1 dB (about 1 in 1,000 at the upper end of the interval).
+
+The ten consecutive blocks of ten samples read 0.406, 0.203, 0.316, 0.191, 0.268, 0.232,
+0.232, 0.265, 0.199 and 0.216 dB. The first block is the ten samples that CI draws for
+offset_err_15dbm_sigma, and it reads above the row's 0.4 dB. Samples 11 to 100 read 0.243 dB.
+At a true sigma of 0.262 dB ten samples read above 0.4 dB about once in 80 (chi-square with 9
+degrees of freedom). In those ten samples the arrays' draw spreads the offset at V_A by 4.4 mV,
+against 3.0 mV for the population and 3.15 mV over 60 other seeds, and samples 2 and 5 carry
+most of the spread:
+
+| sample | err_db | V_A at -15 dBm | integrator difference |
+|---|---|---|---|
+| 1 | -0.386 dB | 132.55 mV | -0.19 mV |
+| 2 | -0.634 dB | 133.91 mV | -2.47 mV |
+| 3 | -0.255 dB | 131.58 mV | +0.84 mV |
+| 4 | -0.209 dB | 127.82 mV | -2.22 mV |
+| 5 | +0.721 dB | 115.82 mV | +1.49 mV |
+| 6 | -0.232 dB | 128.32 mV | -2.07 mV |
+| 7 | -0.364 dB | 133.08 mV | +0.69 mV |
+| 8 | +0.304 dB | 122.77 mV | +1.07 mV |
+| 9 | +0.061 dB | 125.11 mV | -0.63 mV |
+| 10 | +0.272 dB | 122.56 mV | +0.31 mV |
+
+The row stands in signoff/pending with these figures. A failing draw is not cured by
+reordering devices or changing the seed. The drawn core already holds the 48 HBTs that the
+dummy ring held, so more units a side would cost about 0.67% of every carrier run each against
+a CI that is over its CPU aim.
+
+The integrator op-amp is the one lever inside the op-amps whose share each sample prints.
+Scaling each sample's integrator difference by a factor k, at 16.1 mV/dB (computed from the
+100 recorded samples, not simulated):
+
+| k | sigma of samples 1 to 10 | sigma of 100 samples |
+|---|---|---|
+| 1 (as drawn) | 0.406 dB | 0.262 dB |
+| 0.8 | 0.395 dB | 0.257 dB |
+| 0.7 | 0.390 dB | 0.255 dB |
+| 0.5 | 0.379 dB | 0.252 dB |
+
+Halving the integrator op-amp's 1.43 mV needs about four times the area of its pair and its
+mirror. Four times the pair's gate charge brings back the set-point kick at the TXEN edge
+(design notes, "Set-point kick at the TXEN edge"), and four times the mirror's area would cost
+the integrator and pedestal loops margin again, by estimate about as much as the 10u/4u mirror
+did (20 and 16 deg). Neither was built or simulated. The gain, 0.262 to 0.252 dB, is inside the 100-sample
+interval.
 
 ## Centring at 15 dBm
 
