@@ -19,6 +19,7 @@ and extracted core as named there). Cases 27 to 31 come from the review of the a
 as landed and of the work package built from it, and their figures from the mismatch notes
 (budget bench and point bench at tt). Cases 32 to 37 come from the same reviews and from the
 runs that closed that package, with their figures from the design notes and mismatch notes.
+Case 38 was found in the mismatch record of that package's circuit.
 
 .. list-table::
    :header-rows: 1
@@ -271,8 +272,8 @@ runs that closed that package, with their figures from the design notes and mism
      - high
      - The adder op-amp takes the phase back with a 0.86 pF Miller capacitor and a 49 kohm
        nulling resistor, its pair and mirror unchanged and R_int C_int kept. The overshoot
-       reads 0.017 to 0.062% over the corners with the bench PA, and at most 2.2% with the
-       steep PA (an estimated loop margin of 67 to 72 deg).
+       reads 0.017 to 0.062% over the corners with the bench PA, and at most 1.43% with the
+       steep PA on the final circuit (an estimated loop margin of 68 to 73 deg).
      - overshoot at every corner, adder_phase_margin, `make steep-pa`, and settle_15dbm
        (4.18 us at fast).
    * - 33. CI took 224 CPU minutes against 180, and a bar of 180 would leave the shutdown
@@ -316,3 +317,15 @@ runs that closed that package, with their figures from the design notes and mism
        row model_vapc_range (the model's V_APC at the top of its range, at least 1.45 V),
        which reads 1.10 V at the slow corner under the slip.
      - The vapc_range fault in CI.
+   * - 38. In the mismatch record loop15 at the fast corner read sigma 0.615 dB over six
+       samples, and sample 2 settled at -1.214 dB, outside the 1 dB band, so it never settled
+       within 10 us. The fast corner's nominal part sits at -0.324 dB, and each sample's
+       mismatch error there is about 1.38 times its size at typical.
+     - high
+     - Not fixed in this package. By estimate about 3% of parts at the fast corner settle
+       below -1 dB. The plan: split the fast corner's -0.324 dB between R_f against the rppd
+       adder resistors, the sinks and the op-amps with the budget bench run at ff and ss at a
+       fixed temperature, then centre the process share in the circuit, and weigh an autozero
+       in the TXEN-low time against the T squared growth of the mismatch error. The miss
+       stands in the pending list as loop15_fast_mismatch.
+     - `make mismatch-corners`, and the design notes' entry on the fast corner.

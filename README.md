@@ -104,16 +104,31 @@ Every stretch row was met: settling within 5 us (4.18 us at fast), drift at 0 dB
 +-0.25 dB, the model's agreement within 0.1 dB, and the worst of the offset bench's ten samples
 within +-1.5 dB (+0.721 dB). The adder's Miller capacitor of 0.86 pF and nulling resistor of
 49 kohm took the step row's overshoot from 5.06% at fast to at most 0.062% over the corners, and
-a PA 30% steeper than the bench's gives at most 2.2% (`make steep-pa`, design notes "Loop phase
-margin with the arrayed core", an estimated loop margin of 67 to 72 deg).
+a PA 30% steeper than the bench's gives at most 1.43% (`make steep-pa` on the same circuit, design
+notes "Loop phase margin with the arrayed core", an estimated loop margin of 68 to 73 deg).
 
-MISMATCH_PARAGRAPH
+Matching is the reason for the arrays. The mismatch record (`make -k mismatch` on the cells of
+commit f1095d5, extracted core, 701 CPU minutes in all) gives, at typical: the offset bench over
+100 fixed-seed samples a sigma of 0.262 dB (95% interval 0.230 to 0.304 dB), a mean of +0.009 dB
+and a worst sample of +0.721 dB; loop15 over 30 samples 0.309 dB (its first 30 offset-bench
+samples read the same), a worst sample of +0.728 dB and settling within 4.84 us; loop23 and
+loop29 over six samples each within 0.25 dB; drift over 50 samples within 0.04 dB at 0 dBm and
+0.22 dB at -15 dBm; and the model within 0.047 dB of three samples' transistor loops. The
+single pair read sigma 1.86 dB with four misses in ten. At the slow corner loop15's six samples
+lie within +0.76 dB and settle within 3.46 us. One sample missed a limit: at the fast
+corner, loop15's sample 2 settled at -1.214 dB, outside the 1 dB band that settling is measured
+into, so it never settled within 10 us. The mismatch notes list every sample, and the design
+notes give the cause (the fast corner's nominal -0.324 dB, and a mismatch error that grows
+about as T squared).
 
-Two items stand in signoff/pending. offset_err_15dbm_sigma is above its 0.4 dB on the CI's ten
-samples, as above, with no lever inside the CPU budget that moves the sigma by more than about
-4% (mismatch notes). cpu_budget: the run took 179.0 CPU minutes, inside the 180 that a CI run
-may take but above the 150 that leave the shutdown mode room; the levers taken and those
-declined are costed in the design notes.
+Three items stand in signoff/pending. offset_err_15dbm_sigma is above its 0.4 dB on the CI's
+ten samples, as above, with no lever inside the CPU budget that moves the sigma by more than
+about 4% (mismatch notes). loop15_fast_mismatch is the fast-corner miss of the mismatch record.
+cpu_budget: the run took 179.0 CPU minutes, inside the 180 that a CI run may take but above the
+150 that leave the shutdown mode room; the levers taken and those declined are costed in the
+design notes. The crossing record still describes the single-pair core and was not run again;
+the datasheet's curves and the burst record were drawn again from runs of commit f1095d5's
+cells.
 
 ## Use
 

@@ -229,9 +229,11 @@ not the sensing element. The patent named in the thesis has not been examined fo
 
 ## Not met yet
 
-Two items stand in signoff/pending. The offset row's ten CI samples read a sigma of 0.406 dB
+Three items stand in signoff/pending. The offset row's ten CI samples read a sigma of 0.406 dB
 against 0.4 dB, while the bench reads 0.262 dB (95% interval 0.230 to 0.304 dB) over 100
-samples at typical; the mismatch notes give the draw and the levers. The CI run took 179.0 CPU
+samples at typical; the mismatch notes give the draw and the levers. Under mismatch at the fast
+corner one of six loop15 samples settles at -1.214 dB, outside the 1 dB band, so it does not
+settle within 10 us; by estimate about 3% of parts at that corner would do the same. The CI run took 179.0 CPU
 minutes, inside the 180 that a run may take and above the 150 that leave the shutdown mode room.
 
 Not run: the step and AC benches under mismatch, the burst sequence on the transistors, the

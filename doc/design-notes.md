@@ -416,20 +416,25 @@ two equal real poles. The margins below are such estimates. `make steep-pa` runs
 bench at the three corners with the bench PA and with the steep PA (the corners of
 sweeps/steep_pa.toml, which carry pa_v_t = 0.108).
 
-| corner | PA V_T | overshoot, old | estimated margin, old | overshoot, new | estimated margin, new |
-|---|---|---|---|---|---|
-| typical | 0.14 V | 1.96% | 67 to 69 deg | 0.009% | at least 72 deg |
-| slow | 0.14 V | 0.24% | 71 to 73 deg | 0.007% | at least 72 deg |
-| fast | 0.14 V | 5.06% | 63 to 65 deg | 0.009% | at least 72 deg |
-| typical | 0.108 V | 10.1% | 58 to 59 deg | 1.04% | 68 to 71 deg |
-| slow | 0.108 V | 6.03% | 62 to 63 deg | 0.47% | 70 to 72 deg |
-| fast | 0.108 V | 15.6% | about 53 deg | 2.20% | 67 to 69 deg |
+| corner | PA V_T | overshoot, old | estimated margin, old | overshoot, twelve units | overshoot, final | estimated margin, final |
+|---|---|---|---|---|---|---|
+| typical | 0.14 V | 1.96% | 67 to 69 deg | 0.009% | 0.019% | at least 72 deg |
+| slow | 0.14 V | 0.24% | 71 to 73 deg | 0.007% | 0.062% | 71 to 74 deg |
+| fast | 0.14 V | 5.06% | 63 to 65 deg | 0.009% | 0.017% | at least 72 deg |
+| typical | 0.108 V | 10.1% | 58 to 59 deg | 1.04% | 0.556% | 69 to 72 deg |
+| slow | 0.108 V | 6.03% | 62 to 63 deg | 0.47% | 0.161% | 71 to 73 deg |
+| fast | 0.108 V | 15.6% | about 53 deg | 2.20% | 1.428% | 68 to 70 deg |
 
-The new column is `make -o layout steep-pa JOBS=2` on commit c64dfb7 with the prebuilt GDS,
-and the old column is the same `signoff sim sweeps/steep_pa.toml step` run on commit cc22976
-with that sweep file added, all on the extracted core. A step run took 270 to 330 CPU seconds.
-Overshoots near 0.01% sit at the bench's numerical floor (the single pair read 0.011%), so
-they only bound the margin from below.
+The old column is `signoff sim sweeps/steep_pa.toml step` run on commit cc22976 with that sweep
+file added. The twelve-unit column is `make -o layout steep-pa JOBS=2` on commit c64dfb7, the
+new compensation on the core of twelve units a side with its dummy ring. The final column is
+`make steep-pa JOBS=6` on the cells of commit f1095d5, the core of 24 units a side with no dummy
+HBTs (274 s of wall time, 24.1 CPU minutes for the six runs), and its bench-PA overshoots equal
+the step row of that commit's CI run. All runs are on the extracted core. A step run took 240
+to 330 CPU seconds. Overshoots near 0.01 to 0.02% sit at the bench's numerical floor (the single
+pair read 0.011%), so they only bound the margin from below. The two shapes give the ends of
+each range: the integrator with one real pole the upper end and the integrator with two equal
+real poles the lower.
 
 ### Side effects
 
@@ -718,3 +723,33 @@ Attempts recorded for this row since the arrays landed:
 No fix is taken. Reordering devices or changing the seed would only draw another ten samples,
 more units cost CPU that CI does not have, and the op-amps' levers move the sigma by at most
 about 4%. The row stays in signoff/pending with its figures.
+
+## 15 dBm loop outside its band at the fast corner under mismatch
+
+In the mismatch record (`make mismatch-corners`, loop15 with six fixed-seed samples at the slow
+and fast corners, cells of commit f1095d5, extracted core) sample 2 at the fast corner settled
+at -1.214 dB and never entered the 1 dB band, so its settling reads 13.99 us against 10 us. Its
+error is inside the +-1.5 dB accuracy row, but settling is measured into +-1 dB. The other five
+fast samples settled within 6.21 us.
+
+Two things add at the fast corner (ff, 3.6 V, 85 C):
+
+- The nominal part already settles at -0.324 dB (CI run of commit f1095d5), against +0.020 dB
+  at typical, where the VSET table is taken, and +0.214 dB at slow. The drift rows, which hold
+  the process fixed, give only +0.08 dB at -15 dBm at fast, so most of it comes from the process
+  corner at a fixed temperature. The model's fits point at the detector gain: G reads 4.27 at
+  fast, 4.06 at typical and 3.85 at slow (burst record), of which the rhigh tempco gives about
+  +2.8% and -3.3%. The split among R_f against the rppd adder resistors, the sinks and the op-amp
+  offsets was not measured.
+- Each sample's departure from the nominal part is 1.29 to 1.43 times (mean 1.38) its departure
+  at typical at the fast corner, and 0.66 to 0.77 times (mean 0.70) at slow (the six samples,
+  each against its own figure in the 30-sample run at typical). The arrays' offset at V_A scales
+  with phi, while the slope of V_A at -15 dBm falls with 1/phi, so the error in dB grows about
+  as T squared, 1.43 from 27 to 85 C.
+
+With the offset bench's 0.262 dB at typical that is about 0.36 dB sigma at fast about a mean
+near -0.31 dB, so about 3% of parts at the fast corner would settle below -1 dB, where the
+settling row fails although the accuracy row holds (an estimate from the normal law, not a
+count). No fix is taken here. Centring the fast corner needs the process share of its -0.32 dB
+found first, and the review of this package plans it. The miss stays in the mismatch record and
+in signoff/pending.

@@ -197,6 +197,71 @@ the integrator and pedestal loops margin again, by estimate about as much as the
 did (20 and 16 deg). Neither was built or simulated. The gain, 0.262 to 0.252 dB, is inside the 100-sample
 interval.
 
+## Mismatch record of the circuit that CI passed
+
+`make -k mismatch` was run once on the cells, benches and layout of commit f1095d5, the circuit
+whose clean-clone CI is in the README, with the detector core extracted and the other blocks as
+schematics. Its targets ran in three lanes at once on the 8 cores (`make mismatch-loop15
+JOBS=3`; drift, loop23 and model with JOBS=3; corners and loop29 with JOBS=2), and the offset
+bench's 100 samples are the run described above, on the same cells. Every sample is one of the
+fixed seeds 1 to N at the named corner. Wall and CPU are each target's own (`times` of its shell
+and children).
+
+| run | samples | result | outside a limit | wall | CPU minutes |
+|---|---|---|---|---|---|
+| loop15, tt | 30 | error sigma 0.309 dB (95% interval 0.246 to 0.415 dB), mean -0.026 dB, worst +0.728 dB (sample 5); settling at most 4.84 us (sample 2), excursion at most 0.728 dB, pedestal 0.764 to 0.834 V | none | 4517 s | 198.5 |
+| loop23, tt | 6 | error sigma 0.140 dB, mean -0.027 dB, worst +0.243 dB (sample 5); settling at most 1.43 us | none | 1322 s | 51.7 |
+| loop29, tt | 6 | error sigma 0.062 dB, mean -0.002 dB, worst +0.115 dB (sample 5); settling at most 0.89 us | none | 2054 s | 58.3 |
+| loop15, slow | 6 | error sigma 0.342 dB, worst +0.757 dB (sample 5); settling at most 3.46 us | none | 3322 s for both corners | 103.2 for both corners |
+| loop15, fast | 6 | error sigma 0.615 dB, worst -1.214 dB (sample 2), mean -0.584 dB; settling 13.99 us in sample 2, the others at most 6.21 us | settling of sample 2 (13.99 us against 10 us), since its error lies outside the 1 dB band; the sigma's 0.4 dB project aim | | |
+| drift, tt | 50 | 0 dBm: worst -0.037 dB (sample 21), mean -0.023 dB, sigma 0.007 dB; -15 dBm: worst +0.213 dB (sample 2), mean +0.130 dB, sigma 0.042 dB | none | 2837 s | 129.4 |
+| offset bench, tt | 100 | error sigma 0.262 dB (95% interval 0.230 to 0.304 dB), mean +0.009 dB, worst +0.721 dB (sample 5) | none outside +-1.5 dB; samples 1 to 10 read 0.406 dB against the CI row's 0.4 dB | 978 s | 121.6 |
+| model bench, tt | 3 | agreement 0.045 to 0.046 dB, settling difference at most +0.126 us, pedestal difference at most +3.1 mV | none | 563 s | 38.7 |
+
+The whole record took 701 CPU minutes, 580 of them in the runs made for it, which took 93 minutes of wall time side by side. The loop15 sigma over 30 samples, 0.309 dB,
+is the sigma of their first 30 offset-bench samples to the third digit, and it is above the
+0.262 dB of all 100 because the first ten samples are the unlucky ten of the CI row (samples 11
+to 30 read 0.259 dB). The 0.4 dB aim on the 30 samples holds. Each loop15 sample at tt lies
+0.007 to 0.011 dB above its offset-bench sample:
+
+| sample | loop15 error | loop15 settling | offset bench error |
+|---|---|---|---|
+| 1 | -0.377 dB | 4.01 us | -0.386 dB |
+| 2 | -0.626 dB | 4.84 us | -0.634 dB |
+| 3 | -0.246 dB | 3.85 us | -0.255 dB |
+| 4 | -0.200 dB | 3.80 us | -0.209 dB |
+| 5 | +0.728 dB | 2.59 us | +0.721 dB |
+| 6 | -0.224 dB | 3.72 us | -0.232 dB |
+| 7 | -0.353 dB | 3.82 us | -0.364 dB |
+| 8 | +0.314 dB | 2.93 us | +0.304 dB |
+| 9 | +0.070 dB | 2.88 us | +0.061 dB |
+| 10 | +0.281 dB | 3.23 us | +0.272 dB |
+| 11 | -0.063 dB | 3.58 us | -0.072 dB |
+| 12 | +0.187 dB | 2.94 us | +0.178 dB |
+| 13 | +0.144 dB | 3.30 us | +0.135 dB |
+| 14 | +0.237 dB | 2.96 us | +0.229 dB |
+| 15 | -0.183 dB | 3.72 us | -0.194 dB |
+| 16 | -0.123 dB | 4.01 us | -0.131 dB |
+| 17 | -0.100 dB | 3.30 us | -0.108 dB |
+| 18 | -0.340 dB | 3.56 us | -0.348 dB |
+| 19 | -0.070 dB | 3.47 us | -0.080 dB |
+| 20 | +0.274 dB | 2.78 us | +0.264 dB |
+| 21 | -0.341 dB | 3.83 us | -0.350 dB |
+| 22 | +0.278 dB | 3.12 us | +0.267 dB |
+| 23 | +0.214 dB | 2.93 us | +0.205 dB |
+| 24 | -0.173 dB | 3.61 us | -0.182 dB |
+| 25 | +0.289 dB | 3.06 us | +0.281 dB |
+| 26 | -0.435 dB | 3.99 us | -0.444 dB |
+| 27 | +0.171 dB | 2.92 us | +0.163 dB |
+| 28 | -0.500 dB | 4.34 us | -0.508 dB |
+| 29 | +0.175 dB | 3.09 us | +0.165 dB |
+| 30 | +0.226 dB | 3.06 us | +0.215 dB |
+
+The fast corner's sample 2 is the one miss of the record. The design notes ("15 dBm loop outside
+its band at the fast corner under mismatch") give its cause: the fast corner's nominal error of
+-0.324 dB and a mismatch error that grows about as T squared, 1.38 times its typical size at
+85 C. The row stands in signoff/pending.
+
 ## Centring at 15 dBm
 
 The nominal part read -0.118 dB in loop15 and -0.136 dB on the offset bench at typical (CI run
