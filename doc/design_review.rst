@@ -323,9 +323,11 @@ Case 38 was found in the mismatch record of that package's circuit.
        mismatch error there is about 1.38 times its size at typical.
      - high
      - Not fixed in this package. By estimate about 3% of parts at the fast corner settle
-       below -1 dB. The plan: split the fast corner's -0.324 dB between R_f against the rppd
-       adder resistors, the sinks and the op-amps with the budget bench run at ff and ss at a
-       fixed temperature, then centre the process share in the circuit, and weigh an autozero
-       in the TXEN-low time against the T squared growth of the mismatch error. The miss
-       stands in the pending list as loop15_fast_mismatch.
-     - `make mismatch-corners`, and the design notes' entry on the fast corner.
+       below -1 dB. The point bench split the fast corner's +5.16 mV at V_A: resistors at bcs
+       +3.95 mV, 85 C +2.03 mV, HBTs +0.50 mV, capacitors -0.73 mV, MOS and supply nothing.
+       The plan: an adder whose gain ratio keeps its tempco with less process spread (for
+       example a third resistor type in the ratio), checked on the same split at the slow
+       corner, and an autozero in the TXEN-low time weighed against the T squared growth of
+       the mismatch error. The miss stands in the pending list as loop15_fast_mismatch.
+     - `make mismatch-corners`, sweeps/corner_split.toml, and the design notes' entry on the
+       fast corner.

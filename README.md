@@ -54,8 +54,10 @@ corner and sample. The datasheet is doc/datasheet.md.
 ## Results
 
 The figures below are from the CI run of commit f1095d5 on a clean clone with an empty HOME
-(`bash .ci/run`, 1468 s of wall time and 179.0 CPU minutes on 8 cores, as the run printed
-them). The detector core configuration ended in SIGNOFF PASS: DRC with zero errors, LVS with
+(`bash .ci/run`, 1468 s of wall time and 179.0 CPU minutes on 8 cores, as the run printed them).
+A second clean-clone run, of commit eb71fcf with the same cells, benches and layout, took 171.3
+CPU minutes and 1450 s and printed the same figures, so two runs of this circuit spread by about
+4% in CPU. The detector core configuration ended in SIGNOFF PASS: DRC with zero errors, LVS with
 71 devices and 8 ports on 61,423 um2, its detector step row, and the core's missing via caught.
 The loop configuration ended in SIGNOFF OPEN, with 30 of its 31 spec items met and both circuit
 faults caught (the adder's Miller node and the V_APC range slip). The open item is
@@ -159,6 +161,7 @@ Other targets, outside CI:
 | `make -k mismatch` | loop15 with 30 samples, loop23 and loop29 with 6, the offset bench with 100, the model bench with 3 and drift with 50, at typical (sweeps/mismatch.toml), and loop15 with 6 at the slow and fast corners (sweeps/mismatch_corners.toml); -k keeps going past a run with a miss; each run is also a target of its own, such as `make mismatch-offset15` |
 | `make steep-pa` | the step bench at the three corners with the bench PA and with a PA 30% steeper (sweeps/steep_pa.toml), for the loop's margin estimate in the design notes |
 | `signoff sim sweeps/offset_budget.toml offset_budget --corner tt --samples 0 --schematic` | the DC offset budget: each device's share of the offset at V_A at 15 dBm (the point bench offset_point of the same file reads one sample's offset in about 35 CPU seconds) |
+| `signoff sim sweeps/corner_split.toml offset_point --samples 0 --corner tt,fast,t85,v36,mos_ff,res_bcs,cap_bcs,hbt_bcs,proc_ff` | V_A at -15 dBm at typical, at the fast corner and at corners that move one thing of it at a time, for the split of the fast corner's error in the design notes |
 
 Tools needed: ngspice 45 with the kit's OSDI models, OpenVAF, the ihp-sg13g2 kit under PDK_ROOT,
 Python 3.11 with the packages in requirements.txt, KLayout's Python module (PYTHON_EXE, else
@@ -176,7 +179,7 @@ sign-off command, which runs the benches at the corners and judges the rows.
 | tests/ | tests of the measurement code, with inputs in tests/cases |
 | layout/ | the detector core's layout script, and the script that draws doc/detector_core_layout.png |
 | signoff/ | sign-off configurations, the copy of the locked limits, and the pending list |
-| sweeps/ | configurations of the crossing, mismatch, datasheet, burst and model speed runs |
+| sweeps/ | configurations of the crossing, mismatch, datasheet, burst, model speed, offset budget, steep PA and corner split runs |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | doc/ | the datasheet and its PNGs, design notes, the design review, and the crossing, mismatch and burst records |
 | tools/ | the VSET table generator, the datasheet's plot script and the burst record's script |

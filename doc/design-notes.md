@@ -668,11 +668,13 @@ signoff/sispac.toml vapc_path --corner tt,slow,fast --samples 0`, extracted core
 ## Sign-off run on a clean clone at 179 CPU minutes
 
 The CI run of commit f1095d5 on a clean clone with an empty HOME took 179.0 CPU minutes and
-1468 s of wall time on 8 cores (`bash .ci/run`, as printed by the run), against 224 CPU minutes
-for the arrayed core before these cuts. That is inside the 180 that a CI run may take, by one
-minute, and 29 minutes above the 150 aim. The wall time of each bench's runs in that CI, summed
-from the times its run folders were written (up to 11 runs at once on 8 cores, so they sum to
-203 minutes against 179 of CPU):
+1468 s of wall time on 8 cores (`bash .ci/run`, as printed by the run), against 224 CPU minutes for
+the arrayed core before these cuts. That is inside the 180 that a CI run may take, by one
+minute, and 29 minutes above the 150 aim. A second clean-clone run, of commit eb71fcf with the
+same cells and benches, took 171.3 CPU minutes and 1450 s with the same figures, so the spread
+between runs of one tree on this machine is about 4%. The wall time of each bench's runs in that
+CI, summed from the times its run folders were written (up to 11 runs at once on 8 cores, so
+they sum to 203 minutes against 179 of CPU):
 
 | bench | runs | wall minutes |
 |---|---|---|
@@ -689,9 +691,10 @@ from the times its run folders were written (up to 11 runs at once on 8 cores, s
 Levers costed and not taken:
 
 - Model bench loops at 23 and 29 dBm cut from 3.5 to 2.5 us after TXEN (about 5 CPU minutes,
-  estimated from the run's wall times). Their last microsecond would then sit 1.5 to 2.5 us after TXEN, where the loop benches of the
-  same CI run are still 0.25 dB (23 dBm) and 0.16 dB (29 dBm) below their settled output at the
-  slow corner, so the agreement would no longer compare settled outputs.
+  estimated from the run's wall times). Their last microsecond would then sit 1.5 to 2.5 us
+  after TXEN, where the loop benches of the same CI run are still 0.25 dB (23 dBm) and 0.16 dB
+  (29 dBm) below their settled output at the slow corner, so the agreement would no longer
+  compare settled outputs.
 - Trapezoidal integration and reltol 2e-3 (each about 7% off one trial run at tt, deck not
   kept) and a 75 ps step limit (13%, which moves the 0 dBm drift plateau by 4 mV). Each moves
   every figure, the offset bench's ten samples among them, and the offset bench shares its
@@ -735,12 +738,26 @@ fast samples settled within 6.21 us.
 Two things add at the fast corner (ff, 3.6 V, 85 C):
 
 - The nominal part already settles at -0.324 dB (CI run of commit f1095d5), against +0.020 dB
-  at typical, where the VSET table is taken, and +0.214 dB at slow. The drift rows, which hold
-  the process fixed, give only +0.08 dB at -15 dBm at fast, so most of it comes from the process
-  corner at a fixed temperature. The model's fits point at the detector gain: G reads 4.27 at
-  fast, 4.06 at typical and 3.85 at slow (burst record), of which the rhigh tempco gives about
-  +2.8% and -3.3%. The split among R_f against the rppd adder resistors, the sinks and the op-amp
-  offsets was not measured.
+  at typical, where the VSET table is taken, and +0.214 dB at slow. The point bench at -15 dBm
+  split it, one thing of the fast corner at a time (sweeps/corner_split.toml on the cells of
+  commit f1095d5, nine runs of about 32 CPU seconds each). V_A at -15 dBm, against its 126.39 mV
+  at typical:
+
+  | corner | what moves | V_A change |
+  |---|---|---|
+  | fast | all of it | +5.16 mV |
+  | res_bcs | resistors at bcs | +3.95 mV |
+  | t85 | 85 C | +2.03 mV |
+  | hbt_bcs | HBTs at bcs | +0.50 mV |
+  | v36 | 3.6 V | -0.01 mV |
+  | mos_ff | MOS at ff | -0.03 mV |
+  | cap_bcs | capacitors at bcs | -0.73 mV |
+  | proc_ff | all process at 27 C | +3.72 mV |
+
+  The resistor corner is most of it. The adder's gain is set by rppd resistors against the
+  rhigh R_f in its input path, and the two resistor types move apart between corners. The
+  85 C share is the detector's drift at -15 dBm (+0.12 dB at typical process), and the MOS
+  corner and the supply move nothing.
 - Each sample's departure from the nominal part is 1.29 to 1.43 times (mean 1.38) its departure
   at typical at the fast corner, and 0.66 to 0.77 times (mean 0.70) at slow (the six samples,
   each against its own figure in the 30-sample run at typical). The arrays' offset at V_A scales
@@ -750,6 +767,7 @@ Two things add at the fast corner (ff, 3.6 V, 85 C):
 With the offset bench's 0.262 dB at typical that is about 0.36 dB sigma at fast about a mean
 near -0.31 dB, so about 3% of parts at the fast corner would settle below -1 dB, where the
 settling row fails although the accuracy row holds (an estimate from the normal law, not a
-count). No fix is taken here. Centring the fast corner needs the process share of its -0.32 dB
-found first, and the review of this package plans it. The miss stays in the mismatch record and
-in signoff/pending.
+count). No fix is taken here. The rhigh share of the adder's input path sets both the gain's
+tempco, which the drift at 0 dBm needs, and this process spread, so with rppd and rhigh alone
+the one cannot be kept without the other. The review of this package plans the next step. The
+miss stays in the mismatch record and in signoff/pending.
