@@ -254,9 +254,8 @@ def model_bench(jobs):
                     (f"transistor_err_{target}dbm_db", transistors[target]["pout_err_db"]),
                     (f"agree_{target}dbm_db", difference),
                     (f"model_settle_{target}dbm_us", model[target]["settle_us"]),
-                    (f"transistor_settle_{target}dbm_us", transistors[target]["settle_us"])]
-    for target in TARGETS:
-        figures += [(f"model_excursion_{target}dbm_db", model[target]["excursion_db"]),
+                    (f"transistor_settle_{target}dbm_us", transistors[target]["settle_us"]),
+                    (f"model_excursion_{target}dbm_db", model[target]["excursion_db"]),
                     (f"model_pedestal_{target}dbm_v", model[target]["pedestal_v"])]
     first, second = model[15], transistors[15]
     figures += [("settle_diff_us", first["settle_us"] - second["settle_us"]),
