@@ -21,14 +21,17 @@ cwire va 0 0.5p
 vlvl lvl 0 pwl(0 -16 1.00u -16 1.01u -1 2.00u -1 2.01u -16 3.00u -16)
 xrf lvl rfin rf_source
 
-.options method=gear reltol=1e-3
+* Trapezoidal steps of at most 60 ps (9 a carrier period): the detector's plateaus lie
+* within 0.9 mV of a 12.5 ps run from -16 to +1 dBm, where gear steps of 50 ps read up
+* to 8.5 mV low, and the runs take 14 to 22% less CPU time.
+.options method=trap reltol=1e-3
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(va) v(lvl)
-tran 1n 3.0u 0 50p
+tran 1n 3.0u 0 60p
 linearize v(va) v(lvl)
 let va = v(va)
 let lvl = v(lvl)

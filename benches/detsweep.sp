@@ -29,7 +29,10 @@ vlvl lvl 0 pwl(0.00u -16 1.40u -16 1.41u -15 2.20u -15 2.21u -14 3.00u -14 3.01u
 + 13.41u 0 14.20u 0 14.21u 1)
 xrf lvl rfin rf_source
 
-.options method=gear reltol=1e-3
+* Trapezoidal steps of at most 60 ps (9 a carrier period): the detector's plateaus lie
+* within 0.9 mV of a 12.5 ps run from -16 to +1 dBm, where gear steps of 50 ps read up
+* to 8.5 mV low, and the runs take 14 to 22% less CPU time.
+.options method=trap reltol=1e-3
 
 .control
 set num_threads=1
@@ -46,14 +49,14 @@ foreach tag p27 m40 p85
   let index = index + 1
   set temperature = $celsius[$&index]
   option temp=$temperature
-  tran 50p 15u 0 50p
+  tran 60p 15u 0 60p
 
   * RECTIFIER COLLECTOR-EMITTER PEAK
   let vce_rect_max_v = vecmax(v(vb) - v(er))
   echo "vce_rect_max_{$tag}_v = $&vce_rect_max_v"
 
   * PLATEAU MEANS
-  * Means are taken on the uniform 50 ps grid, which averages out the carrier. The
+  * Means are taken on the uniform 60 ps grid, which averages out the carrier. The
   * last 0.1 us is the figure, and its move from the 0.1 us before shows how far
   * the plateau is from settled.
   linearize v(va) v(lvl)
@@ -64,9 +67,9 @@ foreach tag p27 m40 p85
   let tplat = 0.6u
   foreach level m16 m15 m14 m13 m12 m11 m10 m9 m8 m7 m6 m5 m4 m3 m2 m1 0 p1
     let tplat = tplat + 0.8u
-    let last = floor(tplat / 50p + 0.5)
-    let middle = floor((tplat - 0.1u) / 50p + 0.5)
-    let first = floor((tplat - 0.2u) / 50p + 0.5)
+    let last = floor(tplat / 60p + 0.5)
+    let middle = floor((tplat - 0.1u) / 60p + 0.5)
+    let first = floor((tplat - 0.2u) / 60p + 0.5)
     if last < points
       let vmean = mean(va[$&middle,$&last])
       let moved = (vmean - mean(va[$&first,$&middle])) * 1e3

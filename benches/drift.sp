@@ -26,7 +26,10 @@ vlvl lvl 0 pwl(0 -16 0.80u -16 0.81u -15 1.20u -15 1.21u -14 1.60u -14
 + 1.61u -1 2.00u -1 2.01u 0 2.40u 0 2.41u 1 2.80u 1)
 xrf lvl rfin rf_source
 
-.options method=gear reltol=1e-3
+* Trapezoidal steps of at most 60 ps (9 a carrier period): the detector's plateaus lie
+* within 0.9 mV of a 12.5 ps run from -16 to +1 dBm, where gear steps of 50 ps read up
+* to 8.5 mV low, and the runs take 14 to 22% less CPU time.
+.options method=trap reltol=1e-3
 
 .control
 set num_threads=1
@@ -36,7 +39,7 @@ save v(va) v(lvl)
 
 * ROOM
 option temp=27
-tran 50p 2.8u 0 50p
+tran 60p 2.8u 0 60p
 linearize v(va) v(lvl)
 let va = v(va)
 let lvl = v(lvl)
@@ -45,7 +48,7 @@ wrdata drift_p27.txt va lvl
 * COLD
 alter @vlvl[pwl] = [ 0 -16 0.80u -16 0.81u -15 1.20u -15 1.21u -1 1.60u -1 1.61u 0 2.00u 0 ]
 option temp=-40
-tran 50p 2.0u 0 50p
+tran 60p 2.0u 0 60p
 linearize v(va) v(lvl)
 let va = v(va)
 let lvl = v(lvl)
@@ -53,7 +56,7 @@ wrdata drift_m40.txt va lvl
 
 * HOT
 option temp=85
-tran 50p 2.0u 0 50p
+tran 60p 2.0u 0 60p
 linearize v(va) v(lvl)
 let va = v(va)
 let lvl = v(lvl)

@@ -28,7 +28,7 @@ cload vapc 0 20p
 
 .control
 set num_threads=1
-tran 50p 2.8u 0 50p
+tran 60p 2.8u 0 60p
 let lvl = v(lvl)
 let va = v(xdut.va)
 let inp = v(xdut.ip)

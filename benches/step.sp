@@ -20,7 +20,7 @@ vvset vset_s 0 pwl(0 {vset25} 3.5u {vset25} 3.51u {vset26})
 
 .control
 set num_threads=1
-tran 1n 6.5u 0 50p
+tran 1n 6.5u 0 60p
 let env = v(env)
 let vset = v(vset)
 linearize env vset

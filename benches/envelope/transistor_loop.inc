@@ -14,7 +14,7 @@ xpa vapc rfin env pa_chain
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n $&tstop 0 50p
+tran 1n $&tstop 0 60p
 let env = v(env)
 let vapc = v(vapc)
 let txen = v(txen)

@@ -6,7 +6,7 @@ vvset vset_s 0 {vtarget}
 
 .control
 set num_threads=1
-tran 1n 15u 0 50p
+tran 1n 15u 0 60p
 let env = v(env)
 let vapc = v(vapc)
 let txen = v(txen)
