@@ -331,3 +331,17 @@ Case 38 was found in the mismatch record of that package's circuit.
        the mismatch error. The miss stands in the pending list as loop15_fast_mismatch.
      - `make mismatch-corners`, sweeps/corner_split.toml, and the design notes' entry on the
        fast corner.
+   * - 39. Every RF bench ran gear steps of at most 50 ps, which read the detector's
+       plateaus 0.5 to 0.8 mV low near -15 dBm and 7.3 to 8.6 mV low near 0 dBm against a
+       12.5 ps run (about 0.04 and 0.06 dB), and the VSET table held the same error. The
+       CPU of each run is mostly set by its count of time points.
+     - medium
+     - Trapezoidal steps of at most 60 ps in every RF bench, within 0.9 mV of the 12.5 ps run
+       at every level and temperature of the drift bench, and within 0.003 dB of the loop15
+       error at tt extrapolated from gear runs at 25 and 50 ps, with 14 to 22% less CPU in each run timed with both
+       settings, and the VSET table taken again with them. Steps of 75 ps were left, because
+       their large-signal plateaus jump by 5 mV. The clean-clone CI of commit 2d5af8b took
+       170.3 CPU minutes, less than the paired runs predict, so 150 is still not shown.
+     - The paired runs in the design notes ("Integration error of the gear steps in the RF
+       benches"), every row of the CI run of commit 2d5af8b, and cpu_budget in the pending
+       list.

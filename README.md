@@ -53,16 +53,18 @@ corner and sample. The datasheet is doc/datasheet.md.
 
 ## Results
 
-The figures below are from the CI run of commit f1095d5 on a clean clone with an empty HOME
-(`bash .ci/run`, 1468 s of wall time and 179.0 CPU minutes on 8 cores, as the run printed them).
-A second clean-clone run, of commit eb71fcf with the same cells, benches and layout, took 171.3
-CPU minutes and 1450 s and printed the same figures, so two runs of this circuit spread by about
-4% in CPU. The detector core configuration ended in SIGNOFF PASS: DRC with zero errors, LVS with
-71 devices and 8 ports on 61,423 um2, its detector step row, and the core's missing via caught.
-The loop configuration ended in SIGNOFF OPEN, with 30 of its 31 spec items met and both circuit
-faults caught (the adder's Miller node and the V_APC range slip). The open item is
-offset_err_15dbm_sigma: its ten fixed-seed samples read 0.406 dB against 0.4 dB, although the
-same bench reads 0.262 dB over 100 samples, and the row stands in signoff/pending (below).
+The figures below are from the CI run of commit 2d5af8b on a clean clone with an empty HOME
+(`bash .ci/run`, 1397 s of wall time and 170.3 CPU minutes on 8 cores, as the run printed them).
+That commit runs every RF bench with trapezoidal steps of at most 60 ps in place of gear steps of
+50 ps, which read the detector's plateaus up to 8.5 mV low against a 12.5 ps run, and it takes
+the VSET table again from the typical sweep with the new steps (design notes, "Integration error
+of the gear steps in the RF benches"). The detector core configuration ended in SIGNOFF PASS:
+DRC with zero errors, LVS with 71 devices and 8 ports on 61,423 um2, its detector step row, and
+the core's missing via caught. The loop configuration ended in SIGNOFF OPEN, with 30 of its 31
+spec items met and both circuit faults caught (the adder's Miller node and the V_APC range slip).
+The open item is offset_err_15dbm_sigma: its ten fixed-seed samples read 0.403 dB against
+0.4 dB, although the same bench read 0.262 dB over 100 samples, and the row stands in
+signoff/pending (below).
 
 Every transistor row simulates the detector core from its extracted layout, with the bias,
 op-amps, loop filter and follower as schematics, which is why the sign-off table reads "met on
@@ -73,44 +75,46 @@ is the distance of the worst value from its limit.
 
 | row | limit | typical | worst | where | margin |
 |---|---|---|---|---|---|
-| PA output error at 15 dBm | +-1.5 dB | +0.020 dB | -0.324 dB | fast | 1.18 dB |
-| PA output error at 23 dBm | +-1.0 dB | +0.018 dB | +0.117 dB | slow | 0.88 dB |
-| PA output error at 29 dBm | +-1.0 dB | +0.014 dB | +0.234 dB | slow | 0.77 dB |
-| settling from TXEN, 15 dBm | 10 us | 3.38 us | 4.18 us | fast | 5.82 us |
-| settling from TXEN, 23 dBm | 10 us | 1.32 us | 1.36 us | slow | 8.64 us |
-| settling from TXEN, 29 dBm | 10 us | 0.86 us | 0.92 us | slow | 9.08 us |
-| excursion above target, 15 / 23 / 29 dBm | 1 dB | 0.020 / 0.019 / 0.014 dB | 0.214 / 0.118 / 0.234 dB | slow | 0.77 dB |
-| overshoot of a 1 dB step at 25 dBm | 20% | 0.019% | 0.062% | slow | 19.9% |
+| PA output error at 15 dBm | +-1.5 dB | +0.016 dB | -0.322 dB | fast | 1.18 dB |
+| PA output error at 23 dBm | +-1.0 dB | +0.012 dB | +0.110 dB | slow | 0.89 dB |
+| PA output error at 29 dBm | +-1.0 dB | +0.009 dB | +0.231 dB | slow | 0.77 dB |
+| settling from TXEN, 15 dBm | 10 us | 3.35 us | 4.13 us | fast | 5.87 us |
+| settling from TXEN, 23 dBm | 10 us | 1.31 us | 1.35 us | slow | 8.65 us |
+| settling from TXEN, 29 dBm | 10 us | 0.85 us | 0.91 us | slow | 9.09 us |
+| excursion above target, 15 / 23 / 29 dBm | 1 dB | 0.016 / 0.012 / 0.009 dB | 0.205 / 0.110 / 0.231 dB | slow | 0.77 dB |
+| overshoot of a 1 dB step at 25 dBm | 20% | 0.019% | 0.058% | slow | 19.9% |
 | adder phase margin | 45 deg | 86.3 deg | 75.3 deg | fast | 30.3 deg |
 | integrator phase margin | 45 deg | 77.2 deg | 72.3 deg | fast | 27.3 deg |
 | supply current at 29 dBm | 1.6 mA | 0.609 mA | | typical only | 0.99 mA |
 | peak HBT V_CE | 1.2 V | 0.758 V | 0.835 V | slow | 0.37 V |
-| detector drift at 0 dBm | +-0.5 dB | -0.021 dB | -0.044 dB | slow | 0.46 dB |
-| detector drift at 0 dBm, mismatch | +-0.5 dB | | -0.034 dB | sample 2 | 0.47 dB |
-| detector drift at -15 dBm | +-1.5 dB | +0.116 dB | +0.152 dB | slow | 1.35 dB |
-| detector drift at -15 dBm, mismatch | +-1.5 dB | | +0.213 dB | sample 2 | 1.29 dB |
+| detector drift at 0 dBm | +-0.5 dB | -0.022 dB | -0.046 dB | slow | 0.45 dB |
+| detector drift at 0 dBm, mismatch | +-0.5 dB | | -0.035 dB | sample 2 | 0.46 dB |
+| detector drift at -15 dBm | +-1.5 dB | +0.114 dB | +0.151 dB | slow | 1.35 dB |
+| detector drift at -15 dBm, mismatch | +-1.5 dB | | +0.211 dB | sample 2 | 1.29 dB |
 | detector 15 dB step, 10 to 90% | 1 us | 0.157 us | 0.198 us | slow | 0.80 us |
-| offset bench error sigma at 15 dBm, ten samples | 0.4 dB | | 0.406 dB | typical | missed by 0.006 dB |
-| model against transistors, settled output | 0.3 dB | 0.046 dB | 0.053 dB | slow | 0.25 dB |
-| model's settled error at 15 dBm (model) | +-1.5 dB | -0.058 dB | -0.407 dB | fast | 1.09 dB |
-| model's settled error at 23 dBm (model) | +-1.0 dB | -0.001 dB | -0.087 dB | fast | 0.91 dB |
-| model's settled error at 29 dBm (model) | +-1.0 dB | -0.009 dB | +0.179 dB | slow | 0.82 dB |
+| offset bench error sigma at 15 dBm, ten samples | 0.4 dB | | 0.403 dB | typical | missed by 0.003 dB |
+| model against transistors, settled output | 0.3 dB | 0.029 dB | 0.037 dB | slow | 0.26 dB |
+| model's settled error at 15 dBm (model) | +-1.5 dB | -0.047 dB | -0.388 dB | fast | 1.11 dB |
+| model's settled error at 23 dBm (model) | +-1.0 dB | -0.001 dB | -0.088 dB | fast | 0.91 dB |
+| model's settled error at 29 dBm (model) | +-1.0 dB | -0.009 dB | +0.183 dB | slow | 0.82 dB |
 | pedestal, V_APC 0.5 us after TXEN (project row) | 0.70 to 0.90 V | 0.799 V | 0.740 V | fast | 0.040 V |
 | follower gate below VDD at 29 dBm (project row) | at least 0.2 V | 0.946 V | 0.527 V | slow | 0.327 V |
 | pedestal loop phase margin (project row) | 45 deg | 72.2 deg | 68.0 deg | fast | 23.0 deg |
-| model's V_APC at the top of its range (project row) | at least 1.45 V | 2.186 V | 1.854 V | slow | 0.40 V |
-| model minus transistor settling at 15 dBm (project row) | +-0.5 us | +0.065 us | +0.087 us | slow | 0.41 us |
+| model's V_APC at the top of its range (project row) | at least 1.45 V | 2.186 V | 1.853 V | slow | 0.40 V |
+| model minus transistor settling at 15 dBm (project row) | +-0.5 us | +0.056 us | +0.078 us | slow | 0.42 us |
 | model minus transistor pedestal at 15 dBm (project row) | +-20 mV | +1.0 mV | +4.5 mV | fast | 15.5 mV |
 
-Every stretch row was met: settling within 5 us (4.18 us at fast), drift at 0 dBm within
+Every stretch row was met: settling within 5 us (4.13 us at fast), drift at 0 dBm within
 +-0.25 dB, the model's agreement within 0.1 dB, and the worst of the offset bench's ten samples
-within +-1.5 dB (+0.721 dB). The adder's Miller capacitor of 0.86 pF and nulling resistor of
-49 kohm took the step row's overshoot from 5.06% at fast to at most 0.062% over the corners, and
-a PA 30% steeper than the bench's gives at most 1.43% (`make steep-pa` on the same circuit, design
-notes "Loop phase margin with the arrayed core", an estimated loop margin of 68 to 73 deg).
+within +-1.5 dB (+0.712 dB). The adder's Miller capacitor of 0.86 pF and nulling resistor of
+49 kohm took the step row's overshoot from 5.06% at fast to at most 0.058% over the corners, and
+a PA 30% steeper than the bench's gives at most 1.43% (`make steep-pa` on the cells of commit
+f1095d5 with the gear steps, design notes "Loop phase margin with the arrayed core", an estimated
+loop margin of 68 to 73 deg; not run again with the trapezoidal steps).
 
 Matching is the reason for the arrays. The mismatch record (`make -k mismatch` on the cells of
-commit f1095d5, extracted core, 701 CPU minutes in all) gives, at typical: the offset bench over
+commit f1095d5, extracted core, gear steps of 50 ps, 701 CPU minutes in all; the same draws as
+now, not run again with the trapezoidal steps) gives, at typical: the offset bench over
 100 fixed-seed samples a sigma of 0.262 dB (95% interval 0.230 to 0.304 dB), a mean of +0.009 dB
 and a worst sample of +0.721 dB; loop15 over 30 samples 0.309 dB (its first 30 offset-bench
 samples read the same), a worst sample of +0.728 dB and settling within 4.84 us; loop23 and
@@ -126,11 +130,14 @@ about as T squared).
 Three items stand in signoff/pending. offset_err_15dbm_sigma is above its 0.4 dB on the CI's
 ten samples, as above, with no lever inside the CPU budget that moves the sigma by more than
 about 4% (mismatch notes). loop15_fast_mismatch is the fast-corner miss of the mismatch record.
-cpu_budget: the run took 179.0 CPU minutes, inside the 180 that a CI run may take but above the
-150 that leave the shutdown mode room; the levers taken and those declined are costed in the
-design notes. The crossing record still describes the single-pair core and was not run again;
-the datasheet's curves and the burst record were drawn again from runs of commit f1095d5's
-cells.
+cpu_budget: the run took 170.3 CPU minutes, inside the 180 that a CI run may take but above the
+150 that leave the shutdown mode room. The trapezoidal steps took 14 to 22% off each run that
+was timed with both settings (loop15's first 4 us at the three corners, drift at tt and slow, an
+offset sample and detstep at tt), but the whole run came out only 0.6 to 4.9% below the two runs
+with the gear steps (171.3 and 179.0 CPU minutes); the design notes give the figures. The
+crossing record still describes the single-pair core and was not run again. The datasheet's
+curves were drawn again from the CI run of commit 2d5af8b and the VSET sweep of that tree; the
+burst record is from runs of commit f1095d5's cells with the gear steps.
 
 ## Use
 

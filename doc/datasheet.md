@@ -48,15 +48,15 @@ two op-amps, the loop filter and the follower are not drawn yet.
 | available power at RFIN | -15 | | -1 | dBm |
 | carrier frequency | | 1.8 | | GHz |
 | PA output target | 15 | | 29 | dBm |
-| VSET | 0.127 | | 0.852 | V |
+| VSET | 0.128 | | 0.860 | V |
 | load on VAPC | | 10 kohm in parallel with 20 pF | | |
 
 Only the 1.8 GHz carrier has been simulated.
 
 ## Electrical characteristics
 
-The figures are from the CI sign-off run of commit f1095d5 (`bash .ci/run` on a clean clone
-with an empty HOME). Every transistor row simulates the detector core from its extracted
+The figures are from the CI sign-off run of commit 2d5af8b (`bash .ci/run` on a clean clone
+with an empty HOME), whose RF benches run trapezoidal steps of at most 60 ps. Every transistor row simulates the detector core from its extracted
 layout, with the bias cell, op-amps, loop filter and follower as schematics. The model rows
 come from the envelope model, whose parameters are fitted at each corner to block runs of the
 same extracted core and schematics, and compare it with transistor loops started from a TXEN
@@ -67,40 +67,40 @@ row has them.
 
 | characteristic | limit | typical | worst | where | view |
 |---|---|---|---|---|---|
-| PA output error at 15 dBm | +-1.5 dB | +0.020 dB | -0.324 dB | fast | extracted core |
-| PA output error at 23 dBm | +-1.0 dB | +0.018 dB | +0.117 dB | slow | extracted core |
-| PA output error at 29 dBm | +-1.0 dB | +0.014 dB | +0.234 dB | slow | extracted core |
-| settling from TXEN to within 1 dB, 15 dBm | 10 us | 3.38 us | 4.18 us | fast | extracted core |
-| settling from TXEN to within 1 dB, 23 dBm | 10 us | 1.32 us | 1.36 us | slow | extracted core |
-| settling from TXEN to within 1 dB, 29 dBm | 10 us | 0.86 us | 0.92 us | slow | extracted core |
-| excursion above target, 15 / 23 / 29 dBm | 1 dB | 0.020 / 0.019 / 0.014 dB | 0.214 / 0.118 / 0.234 dB | slow | extracted core |
-| overshoot of a 1 dB target step at 25 dBm | 20% | 0.019% | 0.062% | slow | extracted core |
+| PA output error at 15 dBm | +-1.5 dB | +0.016 dB | -0.322 dB | fast | extracted core |
+| PA output error at 23 dBm | +-1.0 dB | +0.012 dB | +0.110 dB | slow | extracted core |
+| PA output error at 29 dBm | +-1.0 dB | +0.009 dB | +0.231 dB | slow | extracted core |
+| settling from TXEN to within 1 dB, 15 dBm | 10 us | 3.35 us | 4.13 us | fast | extracted core |
+| settling from TXEN to within 1 dB, 23 dBm | 10 us | 1.31 us | 1.35 us | slow | extracted core |
+| settling from TXEN to within 1 dB, 29 dBm | 10 us | 0.85 us | 0.91 us | slow | extracted core |
+| excursion above target, 15 / 23 / 29 dBm | 1 dB | 0.016 / 0.012 / 0.009 dB | 0.205 / 0.110 / 0.231 dB | slow | extracted core |
+| overshoot of a 1 dB target step at 25 dBm | 20% | 0.019% | 0.058% | slow | extracted core |
 | adder phase margin, lowest of V_A 0.14, 0.40, 0.88 V | 45 deg | 86.3 deg | 75.3 deg | fast | extracted core |
 | integrator phase margin, lowest of V_APC 0.80, 1.10, 1.45 V | 45 deg | 77.2 deg | 72.3 deg | fast | extracted core |
 | supply current at 29 dBm | 1.6 mA | 0.609 mA | | typical only | extracted core |
 | peak HBT V_CE | 1.2 V | 0.758 V | 0.835 V | slow | extracted core |
-| detector drift referred to input at 0 dBm | +-0.5 dB | -0.021 dB | -0.044 dB | slow | extracted core |
-| detector drift at 0 dBm, mismatch | +-0.5 dB | | -0.034 dB | sample 2 | extracted core |
-| detector drift referred to input at -15 dBm | +-1.5 dB | +0.116 dB | +0.152 dB | slow | extracted core |
-| detector drift at -15 dBm, mismatch | +-1.5 dB | | +0.213 dB | sample 2 | extracted core |
+| detector drift referred to input at 0 dBm | +-0.5 dB | -0.022 dB | -0.046 dB | slow | extracted core |
+| detector drift at 0 dBm, mismatch | +-0.5 dB | | -0.035 dB | sample 2 | extracted core |
+| detector drift referred to input at -15 dBm | +-1.5 dB | +0.114 dB | +0.151 dB | slow | extracted core |
+| detector drift at -15 dBm, mismatch | +-1.5 dB | | +0.211 dB | sample 2 | extracted core |
 | detector response to a 15 dB input step, 10 to 90% | 1 us | 0.157 us | 0.198 us | slow | extracted core |
-| loop's static error at 15 dBm, sigma of ten samples, offset bench | 0.4 dB | 0.406 dB | | typical only | extracted core, missed |
+| loop's static error at 15 dBm, sigma of ten samples, offset bench | 0.4 dB | 0.403 dB | | typical only | extracted core, missed |
 | pedestal, V_APC 0.5 us after TXEN | 0.70 to 0.90 V | 0.799 V | 0.740 V | fast | extracted core |
 | follower gate below VDD at 29 dBm | at least 0.2 V | 0.946 V | 0.527 V | slow | extracted core |
 | pedestal loop phase margin, TXEN low | 45 deg | 72.2 deg | 68.0 deg | fast | extracted core |
-| model against transistors, settled output at 15, 23, 29 dBm | 0.3 dB | 0.046 dB | 0.053 dB | slow | model and extracted core |
-| model minus transistor settling at 15 dBm | project row, +-0.5 us | +0.065 us | +0.087 us | slow | model and extracted core |
+| model against transistors, settled output at 15, 23, 29 dBm | 0.3 dB | 0.029 dB | 0.037 dB | slow | model and extracted core |
+| model minus transistor settling at 15 dBm | project row, +-0.5 us | +0.056 us | +0.078 us | slow | model and extracted core |
 | model minus transistor pedestal at 15 dBm | project row, +-20 mV | +1.0 mV | +4.5 mV | fast | model and extracted core |
-| model's V_APC at the top of its range, fitted to the V_APC path run | project row, at least 1.45 V | 2.186 V | 1.854 V | slow | model and extracted core |
-| model's settled error at 15 dBm | +-1.5 dB | -0.058 dB | -0.407 dB | fast | model |
-| model's settled error at 23 dBm | +-1.0 dB | -0.001 dB | -0.087 dB | fast | model |
-| model's settled error at 29 dBm | +-1.0 dB | -0.009 dB | +0.179 dB | slow | model |
+| model's V_APC at the top of its range, fitted to the V_APC path run | project row, at least 1.45 V | 2.186 V | 1.853 V | slow | model and extracted core |
+| model's settled error at 15 dBm | +-1.5 dB | -0.047 dB | -0.388 dB | fast | model |
+| model's settled error at 23 dBm | +-1.0 dB | -0.001 dB | -0.088 dB | fast | model |
+| model's settled error at 29 dBm | +-1.0 dB | -0.009 dB | +0.183 dB | slow | model |
 
 Drift is taken at each corner against the same corner's 27 C curve, with no trim. Every stretch
 row is met at every corner: drift at 0 dBm within +-0.25 dB, settling within 5 us, and the
-model's agreement within the 0.1 dB aim (0.041 to 0.053 dB over the corners). The offset row
-is missed on its ten CI samples (0.406 dB), while the same bench reads a sigma of 0.262 dB over
-100 samples (the mismatch notes). The crossing record still describes the single-pair core and
+model's agreement within the 0.1 dB aim (0.024 to 0.037 dB over the corners). The offset row
+is missed on its ten CI samples (0.403 dB), while the same bench read a sigma of 0.262 dB over
+100 samples with the gear steps of 50 ps (the mismatch notes). The crossing record still describes the single-pair core and
 was not run again.
 
 ## Typical curves
@@ -111,25 +111,24 @@ The PNGs below are generated by `make datasheet` (tools/datasheet.py) and commit
 
 V_A against the available power at RFIN at -40, 27 and 85 C. The curve is from the detsweep
 bench of sweeps/datasheet.toml at tt, with the detector core extracted and the bias cell and
-adder op-amp as schematics, run by tools/datasheet.py on the cells and benches of commit
-f1095d5 (`make datasheet` with SIGNOFF_RUN set to that commit's CI run, 18.9 CPU minutes). Each
-point is the mean of V_A over the last 0.1 us of a 0.8 us plateau. The 27 C curve is the one
-that the VSET table is taken from, and this run gives the table's values to every printed
-digit.
+adder op-amp as schematics, with trapezoidal steps of at most 60 ps. It is the sweep that
+`make vset` ran on the cells and benches of commit 2d5af8b (1071 CPU seconds), which
+tools/datasheet.py read with --sweep. Each point is the mean of V_A over the last 0.1 us of a
+0.8 us plateau. The 27 C curve is the one that the VSET table is taken from.
 
 ![Detector drift](detector_drift.png)
 
 Drift referred to input at -40 and 85 C, from the same run. Each temperature is read against
 the 27 C curve through its local slope, as the drift rows define it. The bars mark the
-limits at 0 and -15 dBm. At those two levels the run reads -0.023 and +0.009 dB at 0 dBm and
-+0.007 and +0.122 dB at -15 dBm (-40 and 85 C), in line with the drift bench at typical in
-the CI sign-off run of commit f1095d5 (-0.021 and +0.116 dB as worst values). Between the two
-levels the drift stays within 0.14 dB.
+limits at 0 and -15 dBm. At those two levels the run reads -0.025 and +0.011 dB at 0 dBm and
++0.012 and +0.120 dB at -15 dBm (-40 and 85 C), in line with the drift bench at typical in
+the CI sign-off run of commit 2d5af8b (-0.022 and +0.114 dB as worst values). Between the two
+levels the drift stays within 0.15 dB (+0.142 dB at -11 dBm and -40 C).
 
 ![Loop transients](loop_transients.png)
 
 PA output against time from the TXEN edge at 15, 23 and 29 dBm at the typical, slow and fast
-corners, from the loop benches of the CI sign-off run of commit f1095d5 (extracted core). Each
+corners, from the loop benches of the CI sign-off run of commit 2d5af8b (extracted core). Each
 loop starts from the 0.80 V pedestal, and 15 dBm, the target of lowest loop gain, is the
 slowest.
 
@@ -138,7 +137,7 @@ slowest.
 Settled PA output minus the target. The points are the transistor loops of the same sign-off
 run at the three corners (extracted core). The line is the envelope model at every target of
 the VSET table at tt, from `signoff sim sweeps/datasheet.toml transfer --corner tt` on the
-cells and benches of commit f1095d5, with its parameters fitted at tt; it reads within 0.02 dB
+cells and benches of commit 2d5af8b, with its parameters fitted at tt; it reads within 0.02 dB
 of every target. tools/datasheet.py drew both plots from those two runs.
 
 ![Burst sequence](bursts.png)
@@ -146,7 +145,8 @@ of every target. tools/datasheet.py drew both plots from those two runs.
 Nine GSM slots through the envelope model at tt, one 577 us slot in each 4.615 ms frame, with
 the target stepping from 15 to 29 dBm and back to 15 dBm. The off-time is cut out. Every slot
 starts from the same pedestal and settles without excursion. The run (`make bursts` on the
-cells and benches of commit f1095d5) and its figures at the three corners are in the burst
+cells and benches of commit f1095d5, with the gear steps of 50 ps in the block runs that the
+model is fitted to; not run again) and its figures at the three corners are in the burst
 record.
 
 ![Detector core layout](detector_core_layout.png)
@@ -160,8 +160,8 @@ The model runs the loop without the RF carrier. A 15 us loop at 23 dBm at typica
 of CPU against 277 s for the transistors, a ratio of about 10,600 (`make model-speed` on commit
 b5bea3d, the single-pair core; not run again on the arrayed core). Its detector is the
 rectifier formula plus G phi ln N with phi from the run's own temperature. On the cells of
-commit f1095d5 the fit at typical gives G = 4.06 (adder gain times the emitter's ideality),
-N = 1.53 and an emitter swing of 0.89 V per volt at RFIN, within 0.26 mV of the detector block
+commit 2d5af8b the fit at typical gives G = 4.12 (adder gain times the emitter's ideality),
+N = 1.52 and an emitter swing of 0.89 V per volt at RFIN, within 0.22 mV of the detector block
 run (the transfer run above). The block runs, the fit and the model loops are repeated at every
 corner by the model bench of the sign-off configuration.
 
@@ -172,13 +172,14 @@ corner by the model bench of the sign-off configuration.
 The loop settles where V_A equals VSET, so VSET for a target is the 27 C detector output at the
 target less the coupling loss. The table below (benches/lib/vset.inc) is generated by `make
 vset` (tools/vset_table.py) from the 27 C figures of the detsweep run at tt on the extracted
-core, and is used unchanged at every corner and mismatch sample. It was generated on commit
-9290e80 from the sweep of commit 6b2d5cc, the drawn core of 24 units a side.
+core, and is used unchanged at every corner and mismatch sample. It was generated for commit
+2d5af8b, from the sweep of the drawn core of 24 units a side with trapezoidal steps of at most
+60 ps. The table before it, from gear steps of 50 ps, read each entry 0.6 to 0.9% lower.
 
 | target (dBm) | 15 | 17 | 19 | 21 | 23 | 25 | 26 | 27 | 29 |
 |---|---|---|---|---|---|---|---|---|---|
 | RFIN (dBm) | -15 | -13 | -11 | -9 | -7 | -5 | -4 | -3 | -1 |
-| VSET (V) | 0.12673 | 0.16525 | 0.21793 | 0.28862 | 0.38054 | 0.49965 | 0.57180 | 0.65402 | 0.85207 |
+| VSET (V) | 0.12750 | 0.16617 | 0.21916 | 0.29014 | 0.38344 | 0.50456 | 0.57768 | 0.66047 | 0.85970 |
 
 A board with another coupling loss needs its own table, read from the same curve.
 
@@ -229,12 +230,13 @@ not the sensing element. The patent named in the thesis has not been examined fo
 
 ## Not met yet
 
-Three items stand in signoff/pending. The offset row's ten CI samples read a sigma of 0.406 dB
-against 0.4 dB, while the bench reads 0.262 dB (95% interval 0.230 to 0.304 dB) over 100
-samples at typical; the mismatch notes give the draw and the levers. Under mismatch at the fast
+Three items stand in signoff/pending. The offset row's ten CI samples read a sigma of 0.403 dB
+against 0.4 dB, while the bench read 0.262 dB (95% interval 0.230 to 0.304 dB) over 100
+samples at typical with the gear steps; the mismatch notes give the draw and the levers. Under mismatch at the fast
 corner one of six loop15 samples settles at -1.214 dB, outside the 1 dB band, so it does not
-settle within 10 us; by estimate about 3% of parts at that corner would do the same. The CI run took 179.0 CPU
-minutes, inside the 180 that a run may take and above the 150 that leave the shutdown mode room.
+settle within 10 us; by estimate about 3% of parts at that corner would do the same (mismatch
+record of commit f1095d5, gear steps). The CI run of commit 2d5af8b took 170.3 CPU minutes,
+inside the 180 that a run may take and above the 150 that leave the shutdown mode room.
 
 Not run: the step and AC benches under mismatch, the burst sequence on the transistors, the
 crossings on the arrayed core, antenna and density checks, and extraction of wire resistance

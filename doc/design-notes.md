@@ -698,7 +698,9 @@ Levers costed and not taken:
 - Trapezoidal integration and reltol 2e-3 (each about 7% off one trial run at tt, deck not
   kept) and a 75 ps step limit (13%, which moves the 0 dBm drift plateau by 4 mV). Each moves
   every figure, the offset bench's ten samples among them, and the offset bench shares its
-  solver options with loop15.
+  solver options with loop15. Trapezoidal steps were taken later, once a run at 12.5 ps showed
+  that they move the figures toward the converged ones ("Integration error of the gear steps
+  in the RF benches", below).
 - More HBT units a side, each about 0.67% of every carrier run.
 
 ## Offset row above 0.4 dB on its ten-sample draw
@@ -725,7 +727,10 @@ Attempts recorded for this row since the arrays landed:
 
 No fix is taken. Reordering devices or changing the seed would only draw another ten samples,
 more units cost CPU that CI does not have, and the op-amps' levers move the sigma by at most
-about 4%. The row stays in signoff/pending with its figures.
+about 4%. The row stays in signoff/pending with its figures. With the trapezoidal steps of the CI run of commit 2d5af8b
+the same ten samples read 0.403 dB, each within 0.01 dB of its gear figure (sample 5 +0.712
+against +0.721 dB, sample 2 -0.634 against -0.634 dB): the integration change moves the draw's
+sigma by less than the row misses by, and cures nothing.
 
 ## 15 dBm loop outside its band at the fast corner under mismatch
 
@@ -771,3 +776,93 @@ count). No fix is taken here. The rhigh share of the adder's input path sets bot
 tempco, which the drift at 0 dBm needs, and this process spread, so with rppd and rhigh alone
 the one cannot be kept without the other. The review of this package plans the next step. The
 miss stays in the mismatch record and in signoff/pending.
+
+## Integration error of the gear steps in the RF benches
+
+Every RF bench ran gear integration with steps of at most 50 ps (11 a carrier period) and
+reltol 1e-3. Run against steps of 12.5 ps, those steps read the detector's plateaus low by
+0.5 to 0.8 mV near -15 dBm and 7.3 to 8.6 mV near 0 dBm, about 0.04 and 0.06 dB at the local
+slopes of 16.3 and 129 mV/dB. The VSET table was taken with the same steps, so the loop's
+error at typical carried it only where the corners and temperatures move it apart, but every
+figure held a numerical share of that size. Trapezoidal integration at the same reltol is
+closer with fewer points.
+
+The runs were the CI decks of commit 255614b (drift and loop15 at tt, extracted core, the run
+folders' netlists), each run by ngspice alone with only its method and step limit changed,
+five at a time on this machine. Plateau means of the drift bench's room run (mV, and their
+difference from the 12.5 ps run):
+
+| run | -15 dBm | 0 dBm | +1 dBm | CPU s, drift bench (three temperatures) |
+|---|---|---|---|---|
+| gear, 12.5 ps | 127.211 | 977.517 | 1111.616 | 655.6 |
+| gear, 50 ps (before) | -0.637 | -7.903 | -8.589 | 194.6 |
+| trapezoidal, 50 ps | +0.154 | +0.320 | +0.443 | 180.7 |
+| trapezoidal, 60 ps (taken) | +0.139 | +0.449 | +0.552 | 152.7 |
+| trapezoidal, 75 ps | +0.102 | +5.008 | +5.547 | 132.5 |
+
+At -40 and 85 C the 60 ps run lies within 0.22 mV of the 12.5 ps run at -15 dBm and within
+0.87 mV at 0 dBm, against 0.78 and 8.5 mV for gear at 50 ps. The drift figures moved toward
+the 12.5 ps run (0 dBm: -0.0257 dB there, -0.0212 before, -0.0224 now; -15 dBm: +0.1095 dB
+there, +0.1162 before, +0.1143 now). loop15 at tt, with the old VSET table:
+
+| run | pout_err_db | settle_us | pedestal_v | CPU s |
+|---|---|---|---|---|
+| gear, 25 ps | -0.0191 | 3.410 | 0.79872 | 868.6 |
+| gear, 50 ps (before) | +0.0202 | 3.382 | 0.79872 | 461.3 |
+| trapezoidal, 50 ps | -0.0329 | 3.420 | 0.79870 | 476.0 |
+| trapezoidal, 60 ps (taken) | -0.0318 | 3.421 | 0.79869 | 397.5 |
+| trapezoidal, 75 ps | -0.0292 | 3.422 | 0.79869 | 304.3 |
+
+Gear's error falls as the square of the step, so the 25 and 50 ps runs put the converged error
+near -0.032 dB, where every trapezoidal run lies. Steps of 75 ps cost a third less, but their
+large-signal plateaus jump by 5 mV against 0.45 mV at 60 ps, the sign of a step near the limit
+of what nine points a period hold, and a 100 ps run read erratically (+1.0 mV at -15 dBm,
+-3.4 mV at 0 dBm). So every RF deck now runs trapezoidal steps of at most 60 ps, and the VSET
+table was taken again from the typical sweep with them (`make vset`, 1071 CPU s), which moved
+each entry up by 0.6 to 0.9%. The step bench at the fast corner with the new steps read an
+overshoot of 0.0096% against 0.017% in the CI run of commit f1095d5 (`signoff sim
+signoff/sispac.toml step --corner fast`, 217 CPU s), so the trapezoidal rule puts no ringing
+into the step's small figures.
+
+The mismatch record, the burst record and the offset record of 100 samples were made with the
+gear steps and were not run again; their samples are the same draws, and each figure in them
+holds the numerical share above.
+
+CPU seconds of single runs with both settings, taken from the CI run folders of commit 2d5af8b
+(extracted core) with only the method and step limit changed, six runs at a time:
+
+| run | gear, 50 ps | trapezoidal, 60 ps | less |
+|---|---|---|---|
+| loop15, first 4 us, tt | 103.3 | 85.3 | 17% |
+| loop15, first 4 us, slow | 118.9 | 100.1 | 16% |
+| loop15, first 4 us, fast | 111.9 | 96.8 | 14% |
+| drift, three temperatures, slow | 181.1 | 146.0 | 19% |
+| offset15, sample 1, tt | 83.2 | 69.4 | 17% |
+| detstep, tt | 66.3 | 51.9 | 22% |
+
+The trapezoidal runs take 17 to 24% fewer time points and 15 to 20% fewer Newton iterations.
+The clean-clone CI run of commit 2d5af8b took 170.3 CPU minutes and 1397 s of wall time on 8
+cores, against 179.0 and 171.3 CPU minutes (1468 and 1450 s) for two runs of the gear steps.
+A 15 to 20% saving on the RF runs, which are nearly all of the run, would have given about 145
+to 150. The machine is a virtual one with eight cores that share their host, and CPU seconds
+of one deck spread by up to 15% between runs (above), so one CI run does not say which of the
+two readings holds; the row cpu_budget stays in signoff/pending at 170.3 CPU minutes. The wall
+time of each bench's runs in that CI, summed from the times its run folders were written (the
+model bench runs its own runs in parallel, so its wall minutes understate its CPU):
+
+| bench | runs | wall minutes, commit 2d5af8b | commit f1095d5 |
+|---|---|---|---|
+| drift | 13 | 33.7 | 38.5 |
+| loop29 | 3 | 26.0 | 29.4 |
+| loop23 | 3 | 24.4 | 25.7 |
+| loop15 | 3 | 22.5 | 22.0 |
+| offset15 | 10 | 21.6 | 20.8 |
+| model (its eight runs a corner, summed) | 3 | 49.8 | 50.9 |
+| step | 3 | 10.7 | 11.0 |
+| detstep | 3 | 4.5 | 4.7 |
+
+The same work took longer in this CI than in the last: loop15's three runs took 22.5 wall
+minutes against 22.0 with the gear steps, although the paired runs above put the trapezoidal
+run 14 to 17% lower at each corner. Before the CI, with five runs at a time on the same
+machine, loop15 at tt took 397.5 CPU seconds with the trapezoidal steps and 461.3 with the gear
+steps (the first table of this entry), against about 450 s of wall time a loop15 run in this CI.

@@ -161,18 +161,23 @@ degrees of freedom). In those ten samples the arrays' draw spreads the offset at
 against 3.0 mV for the population and 3.15 mV over 60 other seeds, and samples 2 and 5 carry
 most of the spread:
 
-| sample | err_db | V_A at -15 dBm | integrator difference |
-|---|---|---|---|
-| 1 | -0.386 dB | 132.55 mV | -0.19 mV |
-| 2 | -0.634 dB | 133.91 mV | -2.47 mV |
-| 3 | -0.255 dB | 131.58 mV | +0.84 mV |
-| 4 | -0.209 dB | 127.82 mV | -2.22 mV |
-| 5 | +0.721 dB | 115.82 mV | +1.49 mV |
-| 6 | -0.232 dB | 128.32 mV | -2.07 mV |
-| 7 | -0.364 dB | 133.08 mV | +0.69 mV |
-| 8 | +0.304 dB | 122.77 mV | +1.07 mV |
-| 9 | +0.061 dB | 125.11 mV | -0.63 mV |
-| 10 | +0.272 dB | 122.56 mV | +0.31 mV |
+| sample | err_db | V_A at -15 dBm | integrator difference | err_db, trapezoidal steps |
+|---|---|---|---|---|
+| 1 | -0.386 dB | 132.55 mV | -0.19 mV | -0.389 dB |
+| 2 | -0.634 dB | 133.91 mV | -2.47 mV | -0.634 dB |
+| 3 | -0.255 dB | 131.58 mV | +0.84 mV | -0.259 dB |
+| 4 | -0.209 dB | 127.82 mV | -2.22 mV | -0.213 dB |
+| 5 | +0.721 dB | 115.82 mV | +1.49 mV | +0.712 dB |
+| 6 | -0.232 dB | 128.32 mV | -2.07 mV | -0.236 dB |
+| 7 | -0.364 dB | 133.08 mV | +0.69 mV | -0.367 dB |
+| 8 | +0.304 dB | 122.77 mV | +1.07 mV | +0.296 dB |
+| 9 | +0.061 dB | 125.11 mV | -0.63 mV | +0.054 dB |
+| 10 | +0.272 dB | 122.56 mV | +0.31 mV | +0.264 dB |
+
+The first four columns are from the gear steps of 50 ps (the 100-sample run above). The last is
+the same draw in the CI run of commit 2d5af8b, whose RF benches run trapezoidal steps of at
+most 60 ps with a VSET table taken again with them: each sample moved by 0.000 to -0.009 dB,
+and the ten read 0.403 dB.
 
 The row stands in signoff/pending with these figures. A failing draw is not cured by
 reordering devices or changing the seed. The drawn core already holds the 48 HBTs that the
@@ -325,7 +330,9 @@ on a square-law curve, where straight lines would miss by about 0.1 dB. The meas
 if V_A does not rise with the level, if the target lies outside the plateaus' range, or if a
 plateau that a figure reads still changes by more than 0.05 dB between its last two 20 ns
 windows. Raising the largest time step from 50 to 100 ps lowered V_A by up to 1.8 mV and saved
-no time, so the bench keeps loop15's 50 ps.
+no time, so the bench kept loop15's 50 ps. Both now run trapezoidal steps of at most 60 ps,
+which read V_A within 0.22 mV of 12.5 ps steps at -15 dBm, against 0.64 to 0.78 mV for the
+gear steps of 50 ps (design notes, "Integration error of the gear steps in the RF benches").
 
 The range covers errors of +-4 dB, about 17 sigma on the 24-unit circuit, and a sample beyond
 it fails instead of being extrapolated. It was -21 to -9 dBm before commit 1fcbd15. Every
