@@ -787,9 +787,9 @@ error at typical carried it only where the corners and temperatures move it apar
 figure held a numerical share of that size. Trapezoidal integration at the same reltol is
 closer with fewer points.
 
-The runs were the CI decks of commit 255614b (drift and loop15 at tt, extracted core, the run
-folders' netlists), each run by ngspice alone with only its method and step limit changed,
-five at a time on this machine. Plateau means of the drift bench's room run (mV, and their
+The runs were the decks of the CI run of commit b4abdcf (drift and loop15 at tt, extracted
+core, the run folders' netlists; commit 255614b changed none of them), each run by ngspice alone
+with only its method and step limit changed, five at a time on this machine. Plateau means of the drift bench's room run (mV, and their
 difference from the 12.5 ps run):
 
 | run | -15 dBm | 0 dBm | +1 dBm | CPU s, drift bench (three temperatures) |
