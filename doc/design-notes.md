@@ -727,8 +727,9 @@ Attempts recorded for this row since the arrays landed:
 
 No fix is taken. Reordering devices or changing the seed would only draw another ten samples,
 more units cost CPU that CI does not have, and the op-amps' levers move the sigma by at most
-about 4%. The row stays in signoff/pending with its figures. With the trapezoidal steps of the CI run of commit 2d5af8b
-the same ten samples read 0.403 dB, each within 0.01 dB of its gear figure (sample 5 +0.712
+about 4%. The row stays in signoff/pending with its figures. With the trapezoidal steps of the
+CI run of commit 2d5af8b the same ten samples read 0.403 dB, each within 0.01 dB of its gear
+figure (sample 5 +0.712
 against +0.721 dB, sample 2 -0.634 against -0.634 dB): the integration change moves the draw's
 sigma by less than the row misses by, and cures nothing.
 
@@ -788,9 +789,9 @@ figure held a numerical share of that size. Trapezoidal integration at the same 
 closer with fewer points.
 
 The runs were the decks of the CI run of commit b4abdcf (drift and loop15 at tt, extracted
-core, the run folders' netlists; commit 255614b changed none of them), each run by ngspice alone
-with only its method and step limit changed, five at a time on this machine. Plateau means of the drift bench's room run (mV, and their
-difference from the 12.5 ps run):
+core, the run folders' netlists; commit 255614b changed none of them), each run by ngspice
+alone with only its method and step limit changed, five at a time on this machine. Plateau
+means of the drift bench's room run (mV, and their difference from the 12.5 ps run):
 
 | run | -15 dBm | 0 dBm | +1 dBm | CPU s, drift bench (three temperatures) |
 |---|---|---|---|---|
