@@ -729,9 +729,8 @@ No fix is taken. Reordering devices or changing the seed would only draw another
 more units cost CPU that CI does not have, and the op-amps' levers move the sigma by at most
 about 4%. The row stays in signoff/pending with its figures. With the trapezoidal steps of the
 CI run of commit 2d5af8b the same ten samples read 0.403 dB, each within 0.01 dB of its gear
-figure (sample 5 +0.712
-against +0.721 dB, sample 2 -0.634 against -0.634 dB): the integration change moves the draw's
-sigma by less than the row misses by, and cures nothing.
+figure (sample 5 +0.712 against +0.721 dB, sample 2 -0.634 against -0.634 dB): the integration
+change moves the draw's sigma by less than the row misses by, and cures nothing.
 
 ## 15 dBm loop outside its band at the fast corner under mismatch
 
