@@ -18,11 +18,14 @@ iva an 0 2u
 
 * BLOCKS
 * The adder drives va_o, and vinj closes its loop onto the real net va.
-xbias ibias vbn vbp vb er ef vdd 0 bias
+ven en_s 0 {vdd}
+ren en_s en 1k
+xen en txen vbp enh enl txh txl vdd 0 enable
+xbias ibias enh enl vbn vbp vb er ef vdd 0 bias
 xcore rfin vb er ef ap an va 0 detector_core
 xadd ap an va_o vbp vdd 0 opamp
 vinj va_o va dc 0 ac 1
-xlf va vset txen ip in io vbn vbp txh txl vdd 0 loopfilter
+xlf va vset ip in io vbn vbp txh txl enl vdd 0 loopfilter
 xint ip in io vbp vdd 0 integrator_opamp
 xbuf io vapc txh txl vbn vdd 0 apc_buffer
 

@@ -8,7 +8,10 @@ ibias 0 ibias 10u
 ribias ibias 0 10meg
 
 * BIAS, CORE AND ADDER
-xbias ibias vbn vbp vb er ef vdd 0 bias
+ven en_s 0 {vdd}
+ren en_s en 1k
+xen en 0 vbp enh enl txh txl vdd 0 enable
+xbias ibias enh enl vbn vbp vb er ef vdd 0 bias
 xcore rfin vb er ef ap an va 0 detector_core
 xadd ap an va vbp vdd 0 opamp
 

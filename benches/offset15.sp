@@ -3,10 +3,11 @@ SISPAC static offset at 15 dBm, TXEN low, RF plateaus
 .include lib/pa.sp
 .include lib/vset.inc
 
-* TXEN LOW
+* EN HIGH, TXEN LOW
 * The integrator op-amp is then closed through the pedestal replica and R_int is open,
 * as in the settled loop, where R_int carries no current.
 vtxen txen 0 0
+ven en_s 0 {vdd}
 
 * Same DUT lines as the loop benches, so a seed gives the same devices as in loop15
 .include lib/dut.inc

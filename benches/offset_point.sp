@@ -3,8 +3,9 @@ SISPAC static offset at 15 dBm, TXEN low, one RF level
 .include lib/pa.sp
 .include lib/vset.inc
 
-* TXEN LOW
+* EN HIGH, TXEN LOW
 vtxen txen 0 0
+ven en_s 0 {vdd}
 
 * Same DUT lines as the loop and offset benches, so a seed gives the same devices
 .include lib/dut.inc

@@ -4,11 +4,12 @@ SISPAC 1 dB target step at 25 dBm
 .include lib/vset.inc
 .include lib/dut.inc
 
-* TXEN AND PA
+* EN, TXEN AND PA
 * The harness's edge and 1 kohm, with TXEN at 0.5 us. The operating point already holds
 * the pedestal, so the loop benches' 1 us lead-in is not needed.
 vtxen txen_s 0 pwl(0 0 0.5u 0 0.51u {vdd})
 rtxen txen_s txen 1k
+ven en_s 0 {vdd}
 xpa vapc rfin env pa_chain
 
 * VSET STEP

@@ -1,8 +1,9 @@
-.subckt bias ibias vbn vbp vb er ef vdd vss
+.subckt bias ibias enh enl vbn vbp vb er ef vdd vss
 
 * INPUT MIRROR AND PMOS LINE
-XR_in ibias vbn vss rppd w=1u l=7.5u b=0 ; 2 kohm pin series
-XMN_in vbn vbn vss vss sg13_hv_nmos w=2u l=2u ng=1 ; NMOS unit, 10 uA
+XR_in ibias vbd vss rppd w=1u l=7.5u b=0 ; 2 kohm pin series
+XMN_in vbd vbd vss vss sg13_hv_nmos w=2u l=2u ng=1 ; NMOS unit, 10 uA
+XMN_en vbd enh vbn vss sg13_hv_nmos w=2u l=0.5u ng=1 ; carries no DC current
 XMN_p vbp vbn vss vss sg13_hv_nmos w=2u l=2u ng=1
 XMP_p vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ; PMOS unit, 10 uA
 
@@ -29,5 +30,20 @@ XR_d xe vss vss rppd w=1u l=58.1u b=0 ; 15 kohm
 * One follower for both arrays, so its offset is common to the two emitters. 26 fingers
 * at 78 uA keep the replica's 3 uA a finger.
 XMN_v vdd vbg vb vss sg13_hv_nmos w=260u l=1u ng=26
+
+* SHUTDOWN
+* The input diode keeps sinking IBIAS when it is applied, while the mirror gates are
+* parted from it and held at VSS, so it costs the supply nothing. Every HBT's base and
+* collector goes to VSS with the follower's gate, so no npn13G2 is left floating cold.
+* Both emitters go to VSS as well. Left floating, the reference side held about 0.3 V
+* at the slow corner and woke the adder into its floor, where it took 3 us to recover.
+XMN_offn vbn enl vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMP_offp vbp enh vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+XMN_offs vbs enl vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMN_offg vbg enl vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMN_offx vbx enl vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMN_offb vb enl vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; empties the 16 pF VB decoupling
+XMN_offr er enl vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMN_offf ef enl vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 .ends bias

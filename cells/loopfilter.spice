@@ -1,10 +1,4 @@
-.subckt loopfilter va vset txen opp opn opo vbn vbp txh txl vdd vss
-
-* TXEN INPUT INVERTERS
-xmtp1 txl txen vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
-xmtn1 txl txen vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-xmtp2 txh txl vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1   ; drives the switch gates of both cells
-xmtn2 txh txl vss vss sg13_hv_nmos w=2u l=0.5u ng=1
+.subckt loopfilter va vset opp opn opo vbn vbp txh txl enl vdd vss
 
 * INTEGRATOR R_INT AND C_INT
 * R_int is two 100 kohm units, so R_int C_int = 200 kohm x 3.5 pF = 0.70 us. That brings
@@ -22,6 +16,11 @@ xrs1 vset rs1 vss rppd w=1u l=389u b=0
 xrs2 rs1 rsn vss rppd w=1u l=389u b=0
 xmsn rsn vdd vp vss sg13_hv_nmos w=1u l=0.5u ng=1
 xcset vp vss cap_cmim w=48.25u l=48.25u             ; 3.5 pF
+
+* R_SET SHORTED WITH TXEN LOW
+* The replica loop's step of the gate at wake-up reaches C_set through C_int and the
+* hold switch. Shorting R_set puts V_P back on VSET within tens of ns, not R_set C_set.
+xmsetn vset txl vp vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * SWITCHES, TXEN HIGH
 * NMOS alone, because every switched node stays below 1.2 V with 3.0 V on the gates.
@@ -48,5 +47,9 @@ xrp3 rp2 vss vss rppd w=1u l=93.3u b=0
 * the 0.80 V pedestal (60 uA sink plus 80 uA into 10 kohm).
 xmrep vdd opo reps vss sg13_hv_nmos w=20u l=0.5u ng=2
 xmrs reps vbn vss vss sg13_hv_nmos w=4u l=2u ng=2    ; two NMOS unit fingers, 20 uA
+
+* SHUTDOWN
+xmoffo opo enl vss vss sg13_hv_nmos w=1u l=0.5u ng=1  ; integrator output to VSS with EN low
+xmoffr reps enl vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; replica source, else it floats
 
 .ends loopfilter

@@ -1,10 +1,11 @@
-.subckt sispac vdd vss ibias txen rfin vset vapc
+.subckt sispac vdd vss ibias en txen rfin vset vapc
 
 * BLOCKS
-xbias ibias vbn vbp vb er ef vdd vss bias
+xen en txen vbp enh enl txh txl vdd vss enable
+xbias ibias enh enl vbn vbp vb er ef vdd vss bias
 xcore rfin vb er ef ap an va vss detector_core
 xadd ap an va vbp vdd vss opamp
-xlf va vset txen ip in io vbn vbp txh txl vdd vss loopfilter
+xlf va vset ip in io vbn vbp txh txl enl vdd vss loopfilter
 xint ip in io vbp vdd vss integrator_opamp
 xbuf io vapc txh txl vbn vdd vss apc_buffer
 
@@ -23,5 +24,7 @@ cw_vbn vbn vss 60f
 cw_vbp vbp vss 60f
 cw_txh txh vss 30f
 cw_txl txl vss 30f
+cw_enh enh vss 60f        ; enable cell to bias
+cw_enl enl vss 80f        ; bias and loop filter
 
 .ends sispac

@@ -43,11 +43,13 @@ NAMED_GROUPS = [
     ("pedestal_replica", "loopfilter", ("xmrep", "xmrs")),
     ("loop_resistors", "loopfilter", ("xri", "xrs")),
     ("switches", "loopfilter", ("xmrn", "xmsn", "xmsumn", "xmvpn", "xmpedn", "xmrepn",
-                                "xmholdn")),
-    ("txen_inverters", "loopfilter", ("xmt",)),
+                                "xmholdn", "xmsetn")),
+    ("enable_logic", "enable", ("",)),
+    ("shutdown_switches", "bias", ("xmn_en", "xmn_off", "xmp_off")),
+    ("shutdown_switches", "loopfilter", ("xmoffo", "xmoffr")),
     ("vapc_buffer", "apc_buffer", ("",)),
 ]
-GROUPS = list(CORE_GROUPS.values()) + [name for name, _, _ in NAMED_GROUPS]
+GROUPS = list(CORE_GROUPS.values()) + list(dict.fromkeys(name for name, _, _ in NAMED_GROUPS))
 
 OFFSET = "let offset = (v(xdut.va) - v(vset_s) - (v(xdut.in) - v(xdut.ip))) * 1e3"
 AREA_START = 2.0
@@ -189,6 +191,7 @@ def deck(header, netlist_path, control):
             f".include {ROOT / 'cells' / 'sispac.spice'}\n"
             f".include {BENCHES / 'lib' / 'vset.inc'}\n"
             "vtxen txen 0 0\n"
+            "ven en_s 0 {vdd}\n"
             f".include {BENCHES / 'lib' / 'dut.inc'}\n"
             "vvset vset_s 0 {vset15}\n"
             "rrfin rfin 0 25\n"

@@ -4,6 +4,7 @@
 * holds the pedestal, so the loop benches' 1 us lead-in is not needed.
 vtxen txen_s 0 pwl(0 0 0.5u 0 0.51u {vdd})
 rtxen txen_s txen 1k
+ven en_s 0 {vdd}
 vvset vset_s 0 {vtarget}
 xpa vapc rfin env pa_chain
 

@@ -17,7 +17,9 @@ vvset vset_s 0 0.40
 rvset vset_s vset 1k
 
 * DUT, TERMINATED RFIN AND V_APC LOAD
-xdut vdd 0 ibias txen rfin vset vapc sispac
+ven en_s 0 {vdd}
+ren en_s en 1k
+xdut vdd 0 ibias en txen rfin vset vapc sispac
 rterm rfin 0 50
 cpad rfin 0 100f
 rload vapc 0 10k
