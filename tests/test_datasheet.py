@@ -12,16 +12,19 @@ from tools import datasheet
 from tools.datasheet import DatasheetError
 
 EDGE = 2e-6
+EN_EDGE = 0.5e-6
 TAU = 1e-6
 SUPPLIES = {"tt": 3.3, "slow": 3.0, "fast": 3.6}
 
 
 def loop_table(target, vdd):
-    """TXEN rises at 2 us; the PA climbs from 10 dB below target with a 1 us time constant."""
+    """EN rises at 0.5 us and TXEN at 2 us; the PA climbs from 10 dB below target with a
+    1 us time constant."""
     t = np.arange(0, 15e-6, 10e-9)
     power = np.where(t < EDGE, target - 20, target - 10 * np.exp(-(t - EDGE) / TAU))
     return {"time": t, "env": power_to_env(power), "vapc": np.full_like(t, 0.8),
-            "txen": edge(t, EDGE - 5e-9, 0, vdd), "gate": np.full_like(t, 1.5)}
+            "txen": edge(t, EDGE - 5e-9, 0, vdd), "gate": np.full_like(t, 1.5),
+            "en": edge(t, EN_EDGE - 5e-9, 0, vdd)}
 
 
 def loop_run(folder):
@@ -54,6 +57,14 @@ def test_loop_curve_starts_at_the_txen_edge():
     assert np.interp(1.0, time, power) == pytest.approx(23 - 10 / np.e, abs=0.05)
     assert power[-1] == pytest.approx(23, abs=1e-3)
     assert time[0] == pytest.approx(-EDGE * 1e6, abs=0.01)
+
+
+def test_en_edge_is_the_first_rise():
+    table = loop_table(15, 3.3)
+    assert datasheet.en_edge(table, 3.3) == pytest.approx(EN_EDGE, abs=1e-9)
+    table["en"] = np.zeros_like(table["time"])
+    with pytest.raises(DatasheetError, match="EN never rises"):
+        datasheet.en_edge(table, 3.3)
 
 
 def test_loop_curve_without_edge():
@@ -113,7 +124,8 @@ def test_plots_are_700_by_450(tmp_path):
     datasheet.plot_loop_transients(tables, SUPPLIES, tmp_path / "loop.png")
     model = {15: 15.1, 23: 23.0, 29: 28.9}
     datasheet.plot_closed_loop(model, tables, SUPPLIES, tmp_path / "closed.png")
-    for name in ("transfer", "drift", "loop", "closed"):
+    datasheet.plot_wake_burst(tables, SUPPLIES, tmp_path / "wake.png")
+    for name in ("transfer", "drift", "loop", "closed", "wake"):
         assert matplotlib.image.imread(tmp_path / f"{name}.png").shape[:2] == (450, 700)
 
 
@@ -131,7 +143,8 @@ def test_command_names_its_runs(tmp_path):
     assert f"loop data from {loops}" in done.stdout
     assert f"detector sweep from {sweep}" in done.stdout
     assert f"model transfer from {transfer}" in done.stdout
-    for name in ("detector_transfer", "detector_drift", "loop_transients", "closed_loop"):
+    for name in ("detector_transfer", "detector_drift", "loop_transients", "closed_loop",
+                 "wake_burst"):
         assert (tmp_path / f"{name}.png").exists()
 
 

@@ -35,6 +35,7 @@ DPI = 100
 TEMPERATURE_COLOURS = {"m40": "tab:blue", "p27": "tab:green", "p85": "tab:red"}
 TARGET_COLOURS = {15: "tab:blue", 23: "tab:green", 29: "tab:red"}
 CORNER_STYLES = {"tt": "-", "slow": "--", "fast": ":"}
+WAKE_TARGET_DBM = 15
 
 
 class DatasheetError(Exception):
@@ -61,7 +62,7 @@ def read_loops(run):
             path = Path(run) / f"loop{target}" / corner / "loop.txt"
             try:
                 tables[target, corner] = read(str(path.resolve()), "time",
-                                              ["env", "vapc", "txen", "gate"])
+                                              ["env", "vapc", "txen", "gate", "en"])
             except MeasureError as error:
                 problems.append(str(error))
     if problems:
@@ -145,6 +146,14 @@ def loop_curve(table, vdd):
     return (table["time"] - edge) * 1e6, power
 
 
+def en_edge(table, vdd):
+    """Time of the first EN rising edge through VDD/2."""
+    rising = waveform.crossings(table["time"], table["en"], vdd / 2, +1)
+    if len(rising) == 0:
+        raise DatasheetError(f"EN never rises through VDD/2 = {vdd / 2:.3g} V")
+    return rising[0]
+
+
 def settled_output(table, target, vdd):
     """Transistor loop's settled PA output in dBm, as the loop benches measure it."""
     try:
@@ -215,6 +224,28 @@ def plot_loop_transients(tables, supplies, path):
     save(fig, path)
 
 
+def plot_wake_burst(tables, supplies, path, target=WAKE_TARGET_DBM):
+    fig, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE, dpi=DPI)
+    for corner in CORNERS:
+        table = tables[target, corner]
+        start = en_edge(table, supplies[corner])
+        time = (table["time"] - start) * 1e6
+        upper.plot(time, table["vapc"], CORNER_STYLES[corner], color="tab:blue", linewidth=1,
+                   label=corner)
+        lower.plot(time, waveform.envelope_dbm(table["env"]), CORNER_STYLES[corner],
+                   color="tab:blue", linewidth=1, label=corner)
+    lower.axhspan(target - 1, target + 1, color="tab:blue", alpha=0.08)
+    for axes in (upper, lower):
+        axes.grid(True, color="0.85")
+    upper.set_ylabel("V_APC (V)")
+    lower.set_ylabel("PA output (dBm)")
+    lower.set_ylim(-10, target + 5)
+    lower.set_xlabel("time from the EN edge (us)")
+    upper.set_title(f"Wake-up from shutdown, then TXEN at 2 us, {target} dBm, extracted core")
+    upper.legend(fontsize=8)
+    save(fig, path)
+
+
 def plot_closed_loop(model, tables, supplies, path):
     fig, axes = figure()
     targets = sorted(model)
@@ -237,7 +268,7 @@ def plot_closed_loop(model, tables, supplies, path):
 
 # MAIN
 
-PLOTS = ("detector_transfer", "detector_drift", "loop_transients", "closed_loop")
+PLOTS = ("detector_transfer", "detector_drift", "loop_transients", "closed_loop", "wake_burst")
 
 
 def main(argv=None):
@@ -255,7 +286,7 @@ def main(argv=None):
 
     try:
         # Loop data is checked first, so that a missing run fails before the sweep is started.
-        if {"loop_transients", "closed_loop"} & set(args.plots):
+        if {"loop_transients", "closed_loop", "wake_burst"} & set(args.plots):
             tables = read_loops(args.run)
             print(f"datasheet: loop data from {args.run}")
 
@@ -275,6 +306,8 @@ def main(argv=None):
             plot_detector_drift(means, doc / "detector_drift.png")
         if "loop_transients" in args.plots:
             plot_loop_transients(tables, corner_supplies(), doc / "loop_transients.png")
+        if "wake_burst" in args.plots:
+            plot_wake_burst(tables, corner_supplies(), doc / "wake_burst.png")
         if "closed_loop" in args.plots:
             plot_closed_loop(model, tables, corner_supplies(), doc / "closed_loop.png")
     except DatasheetError as error:
