@@ -9,6 +9,7 @@ MODULE = "measure.loop"
 BAND_DB = 1.0
 FINAL_WINDOW = 1e-6
 PEDESTAL_DELAY = 0.5e-6
+VAPC_OFF = 50e-3
 
 
 def txen_edge(t, txen, vdd):
@@ -22,6 +23,36 @@ def txen_edge(t, txen, vdd):
     if txen[-1] < 0.9 * vdd:
         raise MeasureError(f"TXEN ends at {txen[-1]:.3g} V, below 90% of VDD = {vdd:.3g} V")
     return edge
+
+
+def en_fall(t, en, vdd, edge):
+    """Time of EN falling through VDD/2 after the TXEN edge, or None when it stays high."""
+    high = np.nonzero((t > edge) & (en > vdd / 2))[0]
+    if len(high) == 0:
+        raise MeasureError("EN is never high after the TXEN edge")
+    falling = waveform.crossings(t, en, vdd / 2, -1)
+    falling = falling[falling > t[high[0]]]
+    if len(falling) == 0:
+        return None
+    fall = falling[0]
+    rising = waveform.crossings(t, en, vdd / 2, +1)
+    if np.any(rising > fall):
+        raise MeasureError(f"EN rises again at {rising[rising > fall][0] * 1e6:.4g} us")
+    return fall
+
+
+def vapc_off_time(t, vapc, fall):
+    """Time from the EN fall until V_APC stays below VAPC_OFF."""
+    t_off, vapc_off = after(t, vapc, fall)
+    above = vapc_off >= VAPC_OFF
+    if above[-1]:
+        raise MeasureError(f"V_APC is still {vapc_off[-1] * 1e3:.3g} mV at the end of the run, "
+                           f"never below {VAPC_OFF * 1e3:g} mV after the EN fall")
+    if not np.any(above):
+        return 0.0
+    last = np.nonzero(above)[0][-1]
+    share = (vapc_off[last] - VAPC_OFF) / (vapc_off[last] - vapc_off[last + 1])
+    return t_off[last] + share * (t_off[last + 1] - t_off[last]) - fall
 
 
 def after(t, y, start):
@@ -45,38 +76,55 @@ def settle_time(t, power, target, edge):
 
 
 def measure(table, target, vdd):
+    """Loop figures. A table with an en column whose EN falls after the TXEN edge is
+    judged up to the fall, and adds the switch-off figures."""
     t = table["time"]
     edge = txen_edge(t, table["txen"], vdd)
-    end = t[-1]
+    fall = en_fall(t, table["en"], vdd, edge) if "en" in table else None
+    end = t[-1] if fall is None else fall
     if end - FINAL_WINDOW < edge or end < edge + PEDESTAL_DELAY:
-        raise MeasureError(
-            f"run ends {(end - edge) * 1e6:.3g} us after the TXEN edge, too short")
+        stop = "run ends" if fall is None else "EN falls"
+        raise MeasureError(f"{stop} {(end - edge) * 1e6:.3g} us after the TXEN edge, too short")
 
     # PA OUTPUT AFTER TXEN
     first = np.searchsorted(t, edge, side="right") - 1
     span = t[first:]
     power = waveform.envelope_dbm(table["env"][first:])
     t_after, power_after = after(span, power, edge)
+    held = t_after < end
+    t_held = np.append(t_after[held], end)
+    power_held = np.append(power_after[held], np.interp(end, t_after, power_after))
 
-    settle, settled = settle_time(t_after, power_after, target, edge)
+    settle, settled = settle_time(t_held, power_held, target, edge)
     if not settled:
-        note(MODULE, f"PA output is outside {target:g} +-{BAND_DB:g} dBm at the end of the run, "
+        stop = "the end of the run" if fall is None else "the EN fall"
+        note(MODULE, f"PA output is outside {target:g} +-{BAND_DB:g} dBm at {stop}, "
                      f"settle_us is a lower bound")
 
     pout_err = waveform.window_mean(span, power, end - FINAL_WINDOW, end) - target
-    excursion = max(0.0, float(np.max(power_after)) - target)
+    excursion = max(0.0, float(np.max(power_held)) - target)
 
     # CONTROL NODES
     pedestal = waveform.value_at(t, table["vapc"], edge + PEDESTAL_DELAY)
     gate_peak = np.max(after(t, table["gate"], edge)[1])
 
-    return [
+    figures = [
         ("pout_err_db", pout_err),
         ("settle_us", settle * 1e6),
         ("excursion_db", excursion),
         ("pedestal_v", pedestal),
         ("gate_margin_v", vdd - gate_peak),
     ]
+    if fall is None:
+        return figures
+
+    # SWITCH-OFF AFTER THE EN FALL
+    t_off, power_off = after(span, power, fall)
+    figures += [
+        ("enoff_vapc_us", vapc_off_time(t, table["vapc"], fall) * 1e6),
+        ("enoff_rise_db", float(np.max(power_off)) - power_off[0]),
+    ]
+    return figures
 
 
 def main(argv=None):
@@ -89,7 +137,7 @@ def main(argv=None):
 
     def figures():
         vdd = supply(args.vdd)
-        table = read(args.file, "time", ["env", "vapc", "txen", "gate"])
+        table = read(args.file, "time", ["env", "vapc", "txen", "gate", "en"])
         return measure(table, args.target, vdd)
 
     run(MODULE, figures)

@@ -47,3 +47,35 @@ def power_to_env(dbm):
 def edge(t, start, low, high, rise=10e-9):
     """A linear edge from low to high that begins at start."""
     return low + (high - low) * np.clip((t - start) / rise, 0, 1)
+
+
+SOLVED_LOG = """
+Note: No compatibility mode selected!
+
+Circuit: * run at tt, 3.3 v, 27 c
+
+Using SPARSE 1.3 as Direct Linear Solver
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        3.3
+"""
+
+
+def write_log(folder, extra=""):
+    """An ngspice run.log with a solved operating point, and any extra lines after it."""
+    path = os.path.join(folder, "run.log")
+    with open(path, "w") as handle:
+        handle.write(SOLVED_LOG + extra)
+    return path
+
+
+def settle(t, start, initial, final, tau):
+    """initial until start, then a first-order approach to final."""
+    return np.where(t < start, initial,
+                    final + (initial - final) * np.exp(-np.clip(t - start, 0, None) / tau))

@@ -866,3 +866,33 @@ minutes against 22.0 with the gear steps, although the paired runs above put the
 run 14 to 17% lower at each corner. Before the CI, with five runs at a time on the same
 machine, loop15 at tt took 397.5 CPU seconds with the trapezoidal steps and 461.3 with the gear
 steps (the first table of this entry), against about 450 s of wall time a loop15 run in this CI.
+
+## Adder held at its floor after wake-up
+
+The first wake bench (benches/wake.sp, EN rising at 0.5 us with TXEN low, schematic cells
+around the extracted core) showed V_A reaching its idle value of about 33 mV only 3.5 us after
+EN at the slow corner, against about 1 us for every other node. In shutdown the emitters had
+no path of their own to VSS, and the reference side floated near 0.3 V at the slow corner
+while the rectifier side sat at VSS. At wake-up the adder saw that difference, drove V_A to
+its floor and charged its first-stage node to 1.76 V. Near the floor the loop's error is a
+few millivolts, so the node came back to its 0.79 V operating point at about 1 uA into
+roughly 2.4 pF. NMOS switches now hold both emitters at VSS with EN low, so both sides start
+together. V_A then settles within 1.04, 1.11 and 1.07 us of EN at tt, slow and fast (single
+wake runs at each corner), and it is still the last node to settle.
+
+## Shutdown operating point found only by a transient
+
+The wake bench at the slow corner logged failed gmin stepping, failed source stepping and a
+transient operating point. The replica follower's source floated with EN low, because its
+gate (the integrator output) and its sink were both off, and the (-) input of the integrator
+op-amp hung on it through the TXEN-low switch. A switch now ties that source to VSS with EN
+low, and the operating point is found by dynamic gmin stepping at every corner, as in every
+other bench here.
+
+## Ready delay too close to the wake
+
+With a 2.4 pF ready capacitor TXEN was released 1.19 to 1.27 us after EN over the three
+corners, only 0.1 to 0.16 us after the last node settled. The capacitor is now 3.2 pF, which
+puts ready at 1.54 to 1.64 us, about 0.5 us after the wake. The datasheet wake time is 2 us,
+so a system that raises TXEN on time never waits for ready, and one that raises both together
+is held until the pedestal is on C_int.
