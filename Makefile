@@ -109,7 +109,8 @@ steep-pa: setup layout
 
 # BURST SEQUENCE
 # Outside CI. The envelope model is fitted at each corner and run through nine slots,
-# and the record in doc/ is written from the run. Each corner's bench runs its two
+# and the record in doc/ is written from the run, with the mode currents of the sign-off
+# run in SIGNOFF_RUN. Each corner's bench runs its three
 # block runs one at a time, so -j 3 keeps three ngspice runs at most.
 bursts: setup layout model
 	mkdir -p build
@@ -119,7 +120,7 @@ bursts: setup layout model
 	echo "Wall time: $$(( $$(date +%s) - start )) s" >> build/bursts.log; \
 	{ echo "CPU time of the shell and its children:"; times; } >> build/bursts.log; \
 	cat build/bursts.log; \
-	if [ $$status -eq 0 ]; then $(PYTHON) tools/bursts_record.py --corners $(BURST_CORNERS) || status=$$?; fi; \
+	if [ $$status -eq 0 ]; then $(PYTHON) tools/bursts_record.py --corners $(BURST_CORNERS) --currents $(SIGNOFF_RUN) || status=$$?; fi; \
 	exit $$status
 
 clean:

@@ -19,7 +19,10 @@ and extracted core as named there). Cases 27 to 31 come from the review of the a
 as landed and of the work package built from it, and their figures from the mismatch notes
 (budget bench and point bench at tt). Cases 32 to 37 come from the same reviews and from the
 runs that closed that package, with their figures from the design notes and mismatch notes.
-Case 38 was found in the mismatch record of that package's circuit.
+Case 38 was found in the mismatch record of that package's circuit. Cases 40 to 44 come from the
+review of the shutdown package, made before its circuit was drawn, and cases 45 and 46 from its
+first wake runs. Their figures are from single bench runs on the cells of commit b8e5af2
+(schematic cells around the extracted core) and from the CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -345,3 +348,52 @@ Case 38 was found in the mismatch record of that package's circuit.
      - The paired runs in the design notes ("Integration error of the gear steps in the RF
        benches"), every row of the CI run of commit 2d5af8b, and cpu_budget in the pending
        list.
+   * - 40. IBIAS in shutdown cannot pass a 1 uA current row when the harness draws it from
+       VDD: sunk by the IP it adds 10 uA to the VDD current, and refused it puts the pin near
+       100 V through the harness's 10 Mohm.
+     - high
+     - The input diode keeps sinking IBIAS in shutdown while the mirror gates are parted from
+       it and held at VSS. The shutdown benches feed IBIAS from a source of their own and read
+       the VDD pin alone. The locked 29 dBm current row keeps the harness as it was.
+     - shutdown_current and shutdown_current_hot at every corner (0.0001 uA at typical,
+       0.004 uA at fast), and the fault ibias_ungated, which reads 10.7 to 10.9 uA.
+   * - 41. EN and TXEN rising together would start the integrator from wherever shutdown
+       left the gate, with no pedestal on C_int, about 20 us to target at 15 dBm.
+     - high
+     - A ready delay (a quarter PMOS unit into 3.2 pF, reset while EN is low) qualifies TXEN.
+       It runs only once the bias is up, and ends 1.54 to 1.64 us after EN, about 0.5 us
+       after the last node settles.
+     - ready_margin on the wake bench at every corner, and loop23, which starts with EN and
+       TXEN together and holds its locked settling and excursion rows.
+   * - 42. The pedestal start-up kicks V_P through C_int and C_set, which relaxes only through
+       R_set C_set, so the 15 dBm loop would start about 3 dB over target.
+     - high
+     - A switch shorts R_set while TXEN is low, so V_P returns to VSET within tens of
+       nanoseconds. The kick read about 0.12 V at typical and was within 1 mV of VSET 0.34 us
+       after EN.
+     - V_P in wake_time at every corner, and loop15, which starts from shutdown with TXEN at
+       the 2 us wake time (excursion_15dbm).
+   * - 43. Four new carrier runs a corner would overrun the CPU budget.
+     - medium
+     - loop15 starts from shutdown in its old 15 us, loop23 takes EN and TXEN together, and
+       loop29 runs 1 us longer with EN falling. The wake and shutdown benches run without a
+       carrier, and the RF-in-shutdown bench runs 1 us.
+     - The CPU time that the CI run prints, and cpu_budget in the pending list.
+   * - 44. Every HBT sits at zero current in the slow-corner shutdown, with its base and
+       collector floating, and the wake bench would start from an unknown state.
+     - medium
+     - NMOS switches hold VB, the replica's base and collector, the follower gate and both
+       emitters at VSS with EN low. Every shutdown bench fails on a failed gmin or source
+       step or a transient operating point in its log.
+     - The log check of the wake, shutdown and RF-in-shutdown benches at every corner.
+   * - 45. With the emitters floating in shutdown the reference side held about 0.3 V at the
+       slow corner, and at wake-up the adder was driven into its floor, from which V_A took
+       about 3.5 us to recover.
+     - medium
+     - Both emitters are held at VSS with EN low. V_A then settles 1.04 to 1.11 us after EN.
+     - wake_time and its 2 us stretch row at every corner.
+   * - 46. The replica follower's source floated in shutdown, and the slow corner's operating
+       point was found only by a transient.
+     - medium
+     - A switch holds the replica source at VSS with EN low.
+     - The log check of the wake bench at the slow corner.

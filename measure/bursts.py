@@ -14,14 +14,16 @@ FRAME = 4.615e-3
 SLOT = 577e-6
 EDGE = 10e-9
 FIRST = 100e-6  # start of the first TXEN edge
+WAKE = 2e-6  # EN rises this long before each TXEN edge, the datasheet's wake time
 VSET_LEAD = 2e-3  # VSET steps this long before the slot's TXEN edge
 TAIL = 20e-6
 TARGETS = (15, 17, 19, 21, 23, 25, 27, 29, 15)
 
-BEFORE = 0.1e-6  # gate and V_APC are read this long before the TXEN edge
+BEFORE = 0.1e-6  # gate and V_APC are read this long before the TXEN edge and the EN edge
 HIGH = 0.9  # share of VDD that counts as TXEN high at the end of a slot
-COLUMNS = ("burst", "target_dbm", "edge_us", "settle_us", "excursion_db", "err_db",
-           "gate_before_v", "vapc_before_v", "pedestal_v", "gate_margin_v")
+COLUMNS = ("burst", "target_dbm", "edge_us", "wake_us", "settle_us", "excursion_db", "err_db",
+           "gate_off_v", "gate_before_v", "vapc_before_v", "pedestal_v", "gate_margin_v")
+RUN_COLUMNS = ["env", "vapc", "en", "txen", "vg"]
 
 
 # SEQUENCE
@@ -44,7 +46,11 @@ def pwl(name, nodes, start, groups):
 
 
 def sources(slots):
-    """TXEN and VSET sources of the burst deck, each driving its node through the bench's 1 kohm."""
+    """EN, TXEN and VSET sources of the burst deck, each driving its node through the
+    bench's 1 kohm. EN falls with TXEN."""
+    en = [[(microseconds(rise - WAKE), "0"), (microseconds(rise - WAKE + EDGE), "{vdd}"),
+           (microseconds(fall), "{vdd}"), (microseconds(fall + EDGE), "0")]
+          for rise, fall, _ in slots]
     txen = [[(microseconds(rise), "0"), (microseconds(rise + EDGE), "{vdd}"),
              (microseconds(fall), "{vdd}"), (microseconds(fall + EDGE), "0")]
             for rise, fall, _ in slots]
@@ -52,9 +58,10 @@ def sources(slots):
              (microseconds(rise - VSET_LEAD + EDGE), f"{{vset{target}}}")]
             for (_, _, previous), (rise, _, target) in zip(slots, slots[1:])]
     targets = " ".join(str(target) for _, _, target in slots)
-    return ("* TXEN AND VSET SEQUENCE\n"
+    return ("* EN, TXEN AND VSET SEQUENCE\n"
             f"* {len(slots)} slots of {SLOT * 1e6:g} us in {FRAME * 1e3:g} ms frames, "
-            f"targets {targets} dBm\n"
+            f"targets {targets} dBm, EN up {WAKE * 1e6:g} us before each slot\n"
+            + pwl("ven", "en_s 0", "0", en)
             + pwl("vtxen", "txen_s 0", "0", txen)
             + pwl("vvset", "vset_s 0", f"{{vset{slots[0][2]}}}", vset))
 
@@ -70,20 +77,31 @@ def burst_deck(card, vdd, temp, sequence, stop):
 
 # MEASUREMENT
 
-def slots_in(table, vdd, count):
-    """TXEN rising and falling crossings of VDD/2, one pair per slot."""
-    t, txen = table["time"], table["txen"]
-    rising = waveform.crossings(t, txen, vdd / 2, +1)
-    falling = waveform.crossings(t, txen, vdd / 2, -1)
+def pulses(table, name, vdd, count):
+    """Rising and falling crossings of VDD/2, one pair per slot."""
+    t, signal = table["time"], table[name]
+    rising = waveform.crossings(t, signal, vdd / 2, +1)
+    falling = waveform.crossings(t, signal, vdd / 2, -1)
+    label = name.upper()
     if len(rising) != count or len(falling) != count:
-        raise MeasureError(f"TXEN rises {len(rising)} and falls {len(falling)} times, "
+        raise MeasureError(f"{label} rises {len(rising)} and falls {len(falling)} times, "
                            f"expected {count} slots")
     if np.any(falling <= rising) or np.any(rising[1:] <= falling[:-1]):
-        raise MeasureError("TXEN does not fall once after each rise")
-    return list(zip(rising, falling))
+        raise MeasureError(f"{label} does not fall once after each rise")
+    return rising, falling
 
 
-def burst(table, start, rise, fall, target, vdd):
+def slots_in(table, vdd, count):
+    """TXEN rising and falling crossings of VDD/2, one pair per slot, each inside an EN pulse;
+    and the EN rising crossings."""
+    rising, falling = pulses(table, "txen", vdd, count)
+    en_rising, en_falling = pulses(table, "en", vdd, count)
+    if np.any(en_rising >= rising) or np.any(en_falling < falling - EDGE):
+        raise MeasureError("EN is not high over each TXEN pulse")
+    return list(zip(rising, falling)), en_rising
+
+
+def burst(table, start, wake, rise, fall, target, vdd):
     """Loop figures of the slot that rises at rise, from data between start and the slot's end."""
     t = table["time"]
     high = np.nonzero((table["txen"] >= HIGH * vdd) & (t > rise) & (t <= fall))[0]
@@ -100,9 +118,11 @@ def burst(table, start, rise, fall, target, vdd):
     return {
         "target_dbm": target,
         "edge_us": rise * 1e6,
+        "wake_us": (rise - wake) * 1e6,
         "settle_us": figures["settle_us"],
         "excursion_db": figures["excursion_db"],
         "err_db": figures["pout_err_db"],
+        "gate_off_v": waveform.value_at(t, table["vg"], wake - BEFORE),
         "gate_before_v": waveform.value_at(t, table["vg"], rise - BEFORE),
         "vapc_before_v": waveform.value_at(t, table["vapc"], rise - BEFORE),
         "pedestal_v": figures["pedestal_v"],
@@ -115,11 +135,11 @@ def burst(table, start, rise, fall, target, vdd):
 
 def measure(table, targets, vdd, stage=None):
     """One result per burst; with the fitted stage, a note for each burst that ends limited."""
-    edges = slots_in(table, vdd, len(targets))
+    edges, wakes = slots_in(table, vdd, len(targets))
     results = []
-    for index, ((rise, fall), target) in enumerate(zip(edges, targets)):
-        start = table["time"][0] if index == 0 else (edges[index - 1][1] + rise) / 2
-        result = burst(table, start, rise, fall, target, vdd)
+    for index, ((rise, fall), wake, target) in enumerate(zip(edges, wakes, targets)):
+        start = table["time"][0] if index == 0 else (edges[index - 1][1] + wake) / 2
+        result = burst(table, start, wake, rise, fall, target, vdd)
         result["burst"] = index + 1
         if result["unsettled"]:
             note(MODULE, f"burst {index + 1} at {target} dBm ends its slot outside "
@@ -145,17 +165,20 @@ def summary(results):
         figures += [(f"{label}_settle_us", result["settle_us"]),
                     (f"{label}_excursion_db", result["excursion_db"]),
                     (f"{label}_err_db", result["err_db"]),
+                    (f"{label}_gate_off_v", result["gate_off_v"]),
                     (f"{label}_gate_before_v", result["gate_before_v"]),
                     (f"{label}_vapc_before_v", result["vapc_before_v"]),
                     (f"{label}_pedestal_v", result["pedestal_v"])]
 
-    # The first burst starts from the operating point with TXEN low, so its gate is
-    # the pedestal that every later off-time must restore.
+    # The first burst starts from the operating point in shutdown, so its gates are the
+    # shutdown level and the pedestal that every later off-time and wake must restore.
     shifts = [result["gate_before_v"] - results[0]["gate_before_v"] for result in results]
+    off_shifts = [result["gate_off_v"] - results[0]["gate_off_v"] for result in results]
     for name, values in (("settle_us", [result["settle_us"] for result in results]),
                          ("excursion_db", [result["excursion_db"] for result in results]),
                          ("err_db", [result["err_db"] for result in results]),
                          ("gate_shift_v", shifts),
+                         ("gate_off_shift_v", off_shifts),
                          ("vapc_before_v", [result["vapc_before_v"] for result in results])):
         index = worst(values)
         figures += [(f"worst_{name}", values[index]),
@@ -192,14 +215,14 @@ def bursts_bench(jobs):
     files = envelope.simulate(folder, {
         "bursts": (burst_deck(model.card, vdd, model.temp, sequence, stop), "bursts.txt")}, 1)
 
-    table = read(files["bursts"], "time", ["env", "vapc", "txen", "vg"])
+    table = read(files["bursts"], "time", RUN_COLUMNS)
     results = measure(table, TARGETS, vdd, model.stage)
     write_csv(folder / "bursts.csv", results)
     return model.figures + summary(results)
 
 
 def file_figures(path, vdd):
-    table = read(path, "time", ["env", "vapc", "txen", "vg"])
+    table = read(path, "time", RUN_COLUMNS)
     return summary(measure(table, TARGETS, supply(vdd)))
 
 

@@ -23,6 +23,7 @@ MODEL_STOP = 15e-6
 TRANSISTOR_STOP = {15: 7.5e-6, 23: 4e-6, 29: 4e-6}
 LIMIT_MARGIN = 0.01  # V
 FOLLOWER_PARAMETERS = ("apc_0", "apc_1", "apc_2", "apc_top", "apc_knee", "apc_tail")
+WAKE_PARAMETERS = ("t_ready", "tau_wake", "tau_return", "tau_off")
 LOG_TAIL = 15
 
 
@@ -52,6 +53,12 @@ def path_deck(header, netlist):
     return ("V_APC path block run\n"
             + includes(header, netlist, ROOT / "cells" / "sispac.spice")
             + includes(BENCHES / "envelope" / "vapc_path.inc") + ".end\n")
+
+
+def wake_deck(header, netlist):
+    return ("Wake block run\n"
+            + includes(header, netlist, ROOT / "cells" / "sispac.spice")
+            + includes(BENCHES / "envelope" / "wake.inc") + ".end\n")
 
 
 def transistor_deck(header, netlist, target, stop):
@@ -131,6 +138,23 @@ def path_fit(file, vdd):
     return stage, figures
 
 
+def wake_fit(file, vdd, stage):
+    """Ready delay and the gate's rates from the wake run, and their figures."""
+    table = read(file, "time", ["en", "txen", "vset", "vapc", "gate", "va", "vp", "ready"])
+    wake = envfit.fit_wake(table, vdd)
+    figures = [
+        ("fit_t_ready_us", wake["t_ready"] * 1e6),
+        ("fit_tau_wake_ns", wake["tau_wake"] * 1e9),
+        ("fit_tau_return_ns", wake["tau_return"] * 1e9),
+        ("fit_tau_off_ns", wake["tau_off"] * 1e9),
+        ("fit_wake_pedestal_diff_mv", (wake["pedestal"] - stage["vg_pedestal"]) * 1e3),
+        ("fit_wake_vp_kick_mv", wake["vp_kick"] * 1e3),
+        ("fit_wake_vp_left_mv", wake["vp_left"] * 1e3),
+        ("fit_wake_va_left_mv", wake["va_left"] * 1e3),
+    ]
+    return wake, figures
+
+
 def model_vapc_max(stage):
     """The model's V_APC with its integrator at the top of its range."""
     return float(envfit.follower(stage["vg_top"], stage["vg_pedestal"],
@@ -145,18 +169,20 @@ def fit(files, vdd, temp):
                                                 [mean for _, mean, _ in kept], temp)
     tau = envfit.detector_pole(detector, found)
     stage, path_figures = path_fit(files["path"], vdd)
+    wake, wake_figures = wake_fit(files["wake"], vdd, stage)
 
     params = dict(gains)
     params["tau_det"] = tau
     params.update({name: stage[name] for name in
                    ("rc_int", "offset", "vg_pedestal", "vg_top") + FOLLOWER_PARAMETERS})
+    params.update({name: wake[name] for name in WAKE_PARAMETERS})
     figures = [
         ("fit_gain", gains["gain"]),
         ("fit_ratio", gains["ratio"]),
         ("fit_coupling", gains["coupling"]),
         ("fit_detector_err_mv", detector_error * 1e3),
         ("fit_tau_det_ns", tau * 1e9),
-    ] + path_figures
+    ] + path_figures + wake_figures
     return params, stage, figures
 
 
@@ -211,6 +237,7 @@ def fitted_model(jobs, transistor_runs=None):
     runs = dict(transistor_runs(header, netlist)) if transistor_runs else {}
     runs["detector"] = (detector_deck(header, netlist), "detector.txt")
     runs["path"] = (path_deck(header, netlist), "vapc_path.txt")
+    runs["wake"] = (wake_deck(header, netlist), "wake.txt")
     files = simulate(folder, runs, jobs)
     params, stage, figures = fit(files, vdd, temp)
     card = model_card(params, vdd)

@@ -29,6 +29,12 @@ MIN_RAMP_POINTS = 10
 FOLLOWER_RESIDUAL = 10e-3  # V
 OFFSET_LIMIT = 30e-3  # V, about ten sigma of the op-amp
 
+MIN_RELAXATION_STEP = 0.3  # V
+SETTLED_TAUS = 5
+READY_FALL = 0.1e-6
+OFF_WINDOW = 0.1e-6
+CARRY_LIMIT = 2e-3  # V, about 0.1 dB at 15 dBm
+
 
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + KELVIN) / CHARGE
@@ -196,3 +202,87 @@ def fit_path(table, vdd):
         "apc_top": apc_top, "apc_knee": apc_knee, "apc_tail": apc_tail,
         "vapc_max": float(np.max(y)),
     }, worst
+
+
+# WAKE BLOCK RUN
+
+def single_pulse(t, y, vdd, name):
+    """Rising and falling crossings of VDD/2 of a signal that rises once and falls once."""
+    rising = waveform.crossings(t, y, vdd / 2, +1)
+    falling = waveform.crossings(t, y, vdd / 2, -1)
+    if len(rising) != 1 or len(falling) != 1:
+        raise MeasureError(f"{name} rises {len(rising)} and falls {len(falling)} times, "
+                           f"expected once each")
+    if falling[0] <= rising[0]:
+        raise MeasureError(f"{name} falls at {falling[0] * 1e6:.4g} us, before it rises")
+    return float(rising[0]), float(falling[0])
+
+
+def relaxation_time(t, y, start, stop, final):
+    """Time constant of the first-order relaxation from y(start) to final that moves the
+    same charge, the area between y and final over the step."""
+    step = waveform.value_at(t, y, start) - final
+    if abs(step) < MIN_RELAXATION_STEP:
+        raise MeasureError(f"a step of {step * 1e3:.3g} mV at {start * 1e6:.4g} us, "
+                           f"no relaxation to fit")
+    area = np.diff(waveform.integral_at(t, np.asarray(y) - final, [start, stop]))[0]
+    tau = float(area / step)
+    if tau <= 0:
+        raise MeasureError(f"relaxation from {start * 1e6:.4g} us has a time constant of "
+                           f"{tau * 1e9:.3g} ns")
+    if stop - start < SETTLED_TAUS * tau:
+        raise MeasureError(f"relaxation from {start * 1e6:.4g} us has a time constant of "
+                           f"{tau * 1e9:.3g} ns, over a fifth of its {(stop - start) * 1e9:.4g} ns "
+                           f"window")
+    return tau
+
+
+def fit_wake(table, vdd):
+    """Ready delay, the gate's wake, return and shutdown rates, and what the model leaves out."""
+    t = table["time"]
+    gate, ready = table["gate"], table["ready"]
+    en_rise, en_fall = single_pulse(t, table["en"], vdd, "EN")
+    txen_rise, txen_fall = single_pulse(t, table["txen"], vdd, "TXEN")
+    ready_rise, ready_fall = single_pulse(t, ready, vdd, "ready")
+    if not en_rise < ready_rise < txen_rise < txen_fall < en_fall < ready_fall:
+        raise MeasureError("expected EN, ready and TXEN to rise in that order and TXEN, EN "
+                           "and ready to fall in that order")
+    if ready_fall - en_fall > READY_FALL:
+        raise MeasureError(f"ready falls {(ready_fall - en_fall) * 1e9:.3g} ns after EN")
+
+    # PEDESTAL BEFORE TXEN AND BEFORE EN FALLS
+    before_txen = (txen_rise - PEDESTAL_WINDOW - 0.01e-6, txen_rise - 0.01e-6)
+    before_off = (en_fall - PEDESTAL_WINDOW - 0.01e-6, en_fall - 0.01e-6)
+    if before_txen[0] < ready_rise or before_off[0] < txen_fall + SWITCH_SETTLE:
+        raise MeasureError("no pedestal window between the edges")
+    pedestal = waveform.window_mean(t, gate, *before_txen)
+    returned = waveform.window_mean(t, gate, *before_off)
+
+    # GATE RATES
+    tau_wake = relaxation_time(t, gate, en_rise, ready_rise, pedestal)
+    tau_return = relaxation_time(t, gate, txen_fall, before_off[1], returned)
+    off = waveform.window_mean(t, gate, t[-1] - OFF_WINDOW, t[-1])
+    tau_off = relaxation_time(t, gate, en_fall, t[-1], off)
+
+    # WHAT THE MODEL LEAVES OUT
+    # The gate's step at wake-up kicks V_P, and the adder wakes with its own tail. The
+    # model carries neither, so both must be over by the time ready qualifies TXEN.
+    vset = waveform.window_mean(t, table["vset"], *before_txen)
+    va_settled = waveform.window_mean(t, table["va"], *before_off)
+    woken = (t >= en_rise) & (t <= ready_rise)
+    qualified = (t >= ready_rise) & (t <= before_txen[1])
+    kick = float(np.max(np.abs(table["vp"][woken] - vset)))
+    vp_left = float(np.max(np.abs(table["vp"][qualified] - vset)))
+    va_left = float(np.max(np.abs(table["va"][qualified] - va_settled)))
+    vapc_before = float(np.max(np.abs(table["vapc"][t <= before_txen[1]])))
+    for what, value in (("V_P", vp_left), ("V_A", va_left)):
+        if value > CARRY_LIMIT:
+            raise MeasureError(f"{what} is still {value * 1e3:.3g} mV off its settled value "
+                               f"after ready, which the model does not carry")
+    if vapc_before > CARRY_LIMIT:
+        raise MeasureError(f"V_APC reaches {vapc_before * 1e3:.3g} mV before TXEN")
+    return {
+        "t_ready": ready_rise - en_rise, "tau_wake": tau_wake, "tau_return": tau_return,
+        "tau_off": tau_off, "pedestal": pedestal, "returned": returned,
+        "vp_kick": kick, "vp_left": vp_left, "va_left": va_left, "vapc_before": vapc_before,
+    }

@@ -3,11 +3,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module sispac_env(txen, vset, lvl, vapc, va, vg);
-    input txen, vset, lvl;
+module sispac_env(en, txen, vset, lvl, vapc, va, vg);
+    input en, txen, vset, lvl;
     output vapc, va, vg;
-    electrical txen, vset, lvl, vapc, va, vg;
-    electrical det1, det2, vp;
+    electrical en, txen, vset, lvl, vapc, va, vg;
+    electrical det1, det2, vp, ramp;
 
     // DETECTOR
     parameter real gain = 4.4 from (0:inf);          // adder gain times the emitter's ideality
@@ -17,7 +17,7 @@ module sispac_env(txen, vset, lvl, vapc, va, vg);
 
     // INTEGRATOR AND SET POINT
     parameter real rc_int = 0.7u from (0:inf);       // R_int C_int, also R_set C_set
-    parameter real rc_hold = 1u from (0:inf);        // return to the pedestal with TXEN low
+    parameter real tau_return = 50n from (0:inf);    // back down to the pedestal with TXEN low
     parameter real offset = 0.0;                     // op-amp input, V(-) - V(+) in linear feedback
     parameter real vg_pedestal = 1.6;                // op-amp output with TXEN low
     parameter real vg_top = 3.2;                     // op-amp output, top of range
@@ -31,12 +31,16 @@ module sispac_env(txen, vset, lvl, vapc, va, vg);
     parameter real apc_knee = 0.01 from (0:inf);
     parameter real apc_tail = 0.0 from [0:1];          // slope above the limit, share of the slope below
 
-    // TXEN
+    // EN AND TXEN
+    parameter real t_ready = 1.6u from (0:inf);      // EN to ready
+    parameter real tau_wake = 0.15u from (0:inf);    // up from VSS to the pedestal after EN
+    parameter real tau_off = 15n from (0:inf);       // down to VSS after EN falls
     parameter real vdd = 3.3 from (0:inf);
     parameter real txen_width = 0.05 from (0:inf);
+    parameter real ready_width = 0.01 from (0:inf);  // share of the ramp
 
     real phi, level, amplitude, x, t, lni0, rectified;
-    real s, u, apc_free, apc;
+    real enabled, ready, s, high, rate, u, apc_free, apc;
 
     analog function real softplus;
         input arg, width;
@@ -75,14 +79,26 @@ module sispac_env(txen, vset, lvl, vapc, va, vg);
         // SET-POINT FILTER
         I(vp) <+ V(vp) - V(vset) + rc_int * ddt(V(vp));
 
+        // READY DELAY
+        // The ramp climbs to 1 in t_ready after EN, stops at 2 and is emptied a thousand
+        // times faster than it climbs while EN is low, as the reset switch empties C_rdy.
+        enabled = 0.5 * (1 + tanh((V(en) - vdd / 2) / txen_width));
+        I(ramp) <+ t_ready * ddt(V(ramp)) - enabled * tanh((2 - V(ramp)) / 0.05)
+                   + (1 - enabled) * 1e3 * V(ramp);
+        ready = enabled * 0.5 * (1 + tanh((V(ramp) - 1) / ready_width));
+        s = ready * 0.5 * (1 + tanh((V(txen) - vdd / 2) / txen_width));
+
         // INTEGRATOR
-        // The output node is pulled back to the pedestal while TXEN is low, so every
-        // burst starts from there, and it is held inside the op-amp's output range.
+        // With TXEN low or not yet qualified the output node returns to the pedestal,
+        // from above at the rate of the return after a burst and from below at the rate
+        // of the wake, so every burst starts from there. With EN low it is pulled to VSS.
         // The loop settles where V_A equals the set point plus the op-amp's offset.
-        s = 0.5 * (1 + tanh((V(txen) - vdd / 2) / txen_width));
+        high = 0.5 * (1 + tanh((V(vg) - vg_pedestal) / 10m));
+        rate = high / tau_return + (1 - high) / tau_wake;
         I(vg) <+ rc_int * ddt(V(vg)) - s * (V(vp) + offset - V(va))
-                 - (1 - s) * (vg_pedestal - V(vg)) * rc_int / rc_hold
-                 + 1e3 * (softplus(V(vg) - vg_top, 2m) - softplus(vg_bottom - V(vg), 2m));
+                 - (1 - s) * rc_int * (enabled * (vg_pedestal - V(vg)) * rate
+                                       - (1 - enabled) * V(vg) / tau_off)
+                 + s * 1e3 * (softplus(V(vg) - vg_top, 2m) - softplus(vg_bottom - V(vg), 2m));
 
         // FOLLOWER
         u = V(vg) - vg_pedestal;

@@ -22,28 +22,39 @@ TOOL = Path(__file__).resolve().parent.parent / "tools" / "bursts_record.py"
 TAUS = [0.3e-6, 0.5e-6, 0.7e-6, 0.9e-6, 1.1e-6, 0.4e-6, 0.6e-6, 0.8e-6, 1.0e-6]
 OFFSETS = [0.2, -0.3, 0.1, 0.0, -0.1, 0.3, -0.2, 0.05, 0.4]
 GATES = [1.60, 1.60, 1.61, 1.60, 1.59, 1.60, 1.60, 1.60, 1.62]
+OFF_GATES = [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.004, 0.0, 0.0]
+LEAD = 1e-6  # EN before TXEN
+LEADS = [LEAD] * 9
 
 
-def sequence(targets=bursts.TARGETS, taus=TAUS, offsets=OFFSETS, gates=GATES):
-    """Nine short slots in short frames, first-order PA output from each TXEN edge."""
+def sequence(targets=bursts.TARGETS, taus=TAUS, offsets=OFFSETS, gates=GATES,
+             off_gates=OFF_GATES, leads=LEADS):
+    """Nine short slots in short frames, EN up a lead before each and down with TXEN,
+    first-order PA output from each TXEN edge."""
     count = len(targets)
     t = np.arange(0, FIRST + count * FRAME, STEP)
+    en = np.zeros_like(t)
     txen = np.zeros_like(t)
     power = np.full_like(t, -44.0)
     vapc = np.zeros_like(t)
-    vg = np.full_like(t, gates[0])
+    vg = np.zeros_like(t)
     for index, target in enumerate(targets):
         rise = FIRST + index * FRAME
         fall = rise + SLOT
+        wake = rise - leads[index]
+        en += edge(t, wake, 0.0, VDD) - edge(t, fall, 0.0, VDD)
         txen += edge(t, rise, 0.0, VDD) - edge(t, fall, 0.0, VDD)
         middle = rise + STEP / 2
         inside = (t > middle) & (t <= fall)
         final = target + offsets[index]
         power[inside] = final + (START_DBM - final) * np.exp(-(t[inside] - middle) / taus[index])
         vapc[inside] = 0.8 + 0.02 * index + 0.2 * (t[inside] - middle) / 1e-6
-        vg[t > rise - FRAME / 2] = gates[index]
+        vg[t > fall - FRAME + SLOT / 2] = off_gates[index]
+        vg[t > wake] = gates[index]
         vg[inside] = 2.5
-    return {"time": t, "env": power_to_env(power), "vapc": vapc, "txen": txen, "vg": vg}
+        vg[t > fall] = 0.0
+    return {"time": t, "env": power_to_env(power), "vapc": vapc, "en": en, "txen": txen,
+            "vg": vg}
 
 
 def settle(target, offset, tau):
@@ -63,6 +74,8 @@ def test_each_burst_against_its_own_edge_and_target():
         assert result["err_db"] == pytest.approx(OFFSETS[index], abs=1e-3)
         assert result["excursion_db"] == pytest.approx(max(0.0, OFFSETS[index]), abs=1e-3)
         assert result["gate_before_v"] == pytest.approx(GATES[index], abs=1e-9)
+        assert result["gate_off_v"] == pytest.approx(OFF_GATES[index], abs=1e-9)
+        assert result["wake_us"] == pytest.approx(LEAD * 1e6, abs=1e-6)
         assert result["vapc_before_v"] == 0.0
         assert result["pedestal_v"] == pytest.approx(0.9 + 0.02 * index, abs=1e-6)
 
@@ -77,6 +90,8 @@ def test_summary_figures():
     assert values["worst_excursion_burst"] == 9
     assert values["worst_gate_shift_v"] == pytest.approx(0.02, abs=1e-9)
     assert values["worst_gate_shift_burst"] == 9
+    assert values["worst_gate_off_shift_v"] == pytest.approx(0.004, abs=1e-9)
+    assert values["worst_gate_off_shift_burst"] == 7
     assert values["repeat_err_diff_db"] == pytest.approx(0.2, abs=1e-3)
     assert values["repeat_pedestal_diff_v"] == pytest.approx(0.16, abs=1e-6)
 
@@ -93,7 +108,8 @@ def test_unsettled_burst_is_noted(capsys):
 
 def result(number, **values):
     base = {"burst": number, "target_dbm": 23, "settle_us": 1.0, "excursion_db": 0.0,
-            "err_db": 0.0, "gate_before_v": 1.6, "vapc_before_v": 0.0, "pedestal_v": 0.8}
+            "err_db": 0.0, "gate_off_v": 0.0, "gate_before_v": 1.6, "vapc_before_v": 0.0,
+            "pedestal_v": 0.8}
     base.update(values)
     return base
 
@@ -110,6 +126,14 @@ def test_worst_burst_in_both_orders(name, low, high):
         stem = name.rsplit("_", 1)[0]
         assert values[f"worst_{name}"] == high
         assert values[f"worst_{stem}_burst"] == numbers[1]
+
+
+def test_worst_shutdown_gate_in_both_orders():
+    for shifts, burst in (((0.002, -0.005), 3), ((-0.005, 0.002), 2)):
+        results = [result(1), result(2, gate_off_v=shifts[0]), result(3, gate_off_v=shifts[1])]
+        values = dict(bursts.summary(results))
+        assert values["worst_gate_off_shift_v"] == -0.005
+        assert values["worst_gate_off_shift_burst"] == burst
 
 
 def test_worst_takes_the_larger_magnitude():
@@ -132,6 +156,20 @@ def test_inverted_txen_fails():
         bursts.measure(data, bursts.TARGETS, VDD)
 
 
+def test_en_that_falls_inside_a_slot_fails():
+    data = sequence()
+    slot = (data["time"] > FIRST + 2 * FRAME + 5e-6) & (data["time"] < FIRST + 2 * FRAME + 6e-6)
+    data["en"][slot] = 0.0
+    with pytest.raises(MeasureError, match="EN rises 10 and falls 10 times"):
+        bursts.measure(data, bursts.TARGETS, VDD)
+
+
+def test_en_after_txen_fails():
+    data = sequence(leads=[LEAD] * 4 + [-0.5e-6] + [LEAD] * 4)
+    with pytest.raises(MeasureError, match="EN is not high over each TXEN pulse"):
+        bursts.measure(data, bursts.TARGETS, VDD)
+
+
 def test_slot_that_never_reaches_high_fails():
     data = sequence()
     slot = (data["time"] > FIRST + 2 * FRAME) & (data["time"] < FIRST + 3 * FRAME)
@@ -144,13 +182,19 @@ def test_slot_that_never_reaches_high_fails():
 
 def test_sources_follow_the_frames():
     text = bursts.sources(bursts.schedule())
-    txen, vset = text.split("vvset")
+    en, rest = text.split("vtxen")
+    txen, vset = rest.split("vvset")
+    en_times = [float(value) * 1e-6 for value in re.findall(r"([\d.]+)u", en)]
     times = [float(value) * 1e-6 for value in re.findall(r"([\d.]+)u", txen)]
     assert len(times) == 4 * 9
     rises, falls = np.array(times[0::4]), np.array(times[2::4])
     assert np.allclose(np.diff(rises), 4.615e-3, rtol=0, atol=1e-12)
     assert np.allclose(falls - rises, 577e-6, rtol=0, atol=1e-12)
     assert np.allclose(np.array(times[1::4]) - rises, 10e-9, rtol=0, atol=1e-15)
+    assert len(en_times) == 4 * 9
+    assert np.allclose(rises - np.array(en_times[0::4]), 2e-6, rtol=0, atol=1e-12)
+    assert np.allclose(np.array(en_times[2::4]), falls, rtol=0, atol=1e-12)
+    assert "ven en_s 0 pwl(0 0" in en
 
     steps = [float(value) * 1e-6 for value in re.findall(r"([\d.]+)u \{vset\d+\} \S+u", vset)]
     assert len(steps) == 8
@@ -170,7 +214,7 @@ def test_file_run_prints_every_burst(tmp_path):
     values = figures(done.stdout)
     assert values["burst3_settle_us"] == pytest.approx(settle(19, 0.1, 0.7e-6), abs=5e-3)
     assert values["burst9_pedestal_v"] == pytest.approx(1.06, abs=1e-5)
-    assert len([name for name in values if name.startswith("burst")]) == 9 * 6
+    assert len([name for name in values if name.startswith("burst")]) == 9 * 7
 
 
 @pytest.mark.parametrize("bad, message", [
@@ -231,6 +275,7 @@ def test_record_reads_each_corner(tmp_path, monkeypatch):
     assert tool.exceptions("tt", rows) == [
         "burst 3 (19 dBm) at tt starts from a gate of 1.610 V",
         "burst 5 (23 dBm) at tt starts from a gate of 1.590 V",
+        "burst 7 (27 dBm) at tt wakes from a gate of 0.004 V",
         "burst 9 (15 dBm) at tt starts from a gate of 1.620 V"]
 
 
@@ -258,3 +303,101 @@ def test_record_reads_the_run_times(tmp_path):
     log.write_text("Wall time: 133 s\n")
     with pytest.raises(MeasureError, match="no wall or CPU time"):
         record_tool().times(log)
+
+
+# MODE CURRENTS
+
+def current_logs(folder, transmit="idd_ma = 0.6", idle="idle_ma = 0.4", shutdown="idd_ua = 0.5"):
+    """Run logs of loop29 and wake and the post script's log of shutdown at tt. The figures
+    are test values, not runs."""
+    for bench, line, log in (("loop29", transmit, "run.log"), ("wake", idle, "run.log"),
+                             ("shutdown", shutdown, "post.log")):
+        if line is None:
+            continue
+        (folder / bench / "tt").mkdir(parents=True)
+        (folder / bench / "tt" / log).write_text(
+            "Doing analysis at TEMP = 27.000000\nidle_idd = 4.1e-04 from= 7.5e-06 to= 8e-06\n"
+            f"{line}\nNote: Simulation executed from .control section\n")
+
+
+def test_frame_average_from_each_mode(tmp_path):
+    tool = record_tool()
+    current_logs(tmp_path)
+    currents = tool.mode_currents(tmp_path)
+    assert currents["transmit"][0] == pytest.approx(0.6)
+    assert currents["idle"][0] == pytest.approx(0.4)
+    assert currents["shutdown"][0] == pytest.approx(0.5e-3)
+    cycled, held, durations = tool.frame_average(currents)
+    assert durations["shutdown"] == pytest.approx(4.615e-3 - 577e-6 - 2e-6)
+    assert cycled == pytest.approx((0.6 * 577 + 0.4 * 2 + 0.5e-3 * 4036) / 4615)
+    assert held == pytest.approx((0.6 * 577 + 0.4 * 4038) / 4615)
+
+
+def test_mode_currents_in_the_wrong_order_fail(tmp_path):
+    current_logs(tmp_path, transmit="idd_ma = 0.4", idle="idle_ma = 0.6")
+    with pytest.raises(MeasureError, match="rising order"):
+        record_tool().mode_currents(tmp_path)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("idle_idd = 0.4", "no line 'idle_ma = number'"),
+    ("idle_ma = O.4", "not a number"),
+    ("idle_ma = 0.4\nidle_ma = 0.5", "reads 0.4, 0.5"),
+    ("idle_ma = 0.4\nidle_ma = 0.4", None),
+    ("idle_ma = -0.4", "not a current"),
+])
+def test_bad_mode_current_fails(tmp_path, line, message):
+    current_logs(tmp_path, idle=line)
+    if message is None:
+        assert record_tool().mode_currents(tmp_path)["idle"][0] == pytest.approx(0.4)
+        return
+    with pytest.raises(MeasureError, match=message):
+        record_tool().mode_currents(tmp_path)
+
+
+def test_figure_in_the_post_log_must_agree_with_the_run_log(tmp_path):
+    current_logs(tmp_path)
+    (tmp_path / "loop29" / "tt" / "post.log").write_text("idd_ma = 0.7\n")
+    with pytest.raises(MeasureError, match="reads 0.6, 0.7"):
+        record_tool().mode_currents(tmp_path)
+
+
+def test_missing_transmit_run_fails(tmp_path):
+    current_logs(tmp_path, transmit=None)
+    with pytest.raises(MeasureError, match="no run log"):
+        record_tool().mode_currents(tmp_path)
+    (tmp_path / "loop29" / "tt").mkdir(parents=True)
+    with pytest.raises(MeasureError, match="no run log"):
+        record_tool().mode_currents(tmp_path)
+
+
+def test_missing_shutdown_run_fails(tmp_path):
+    current_logs(tmp_path, shutdown=None)
+    with pytest.raises(MeasureError):
+        record_tool().mode_currents(tmp_path)
+
+
+def test_shutdown_current_below_print_resolution(tmp_path):
+    tool = record_tool()
+    current_logs(tmp_path, shutdown="idd_ua = 0.00000")
+    currents = tool.mode_currents(tmp_path)
+    assert currents["shutdown"][0] == 0.0
+    cycled, _, _ = tool.frame_average(currents)
+    assert cycled == pytest.approx((0.6 * 577 + 0.4 * 2) / 4615)
+
+
+def test_record_text_gives_the_frame_average(tmp_path):
+    tool = record_tool()
+    current_logs(tmp_path)
+    currents = tool.mode_currents(tmp_path)
+    rows = [{name: float(value) for name, value in row.items() if name in bursts.COLUMNS}
+            for row in bursts.measure(sequence(gates=[1.6] * 9, off_gates=[0.0] * 9),
+                                      bursts.TARGETS, VDD)]
+    fits = {"tt": {name: 1e-6 for name, *_ in tool.FIT}}
+    text = tool.record(["tt"], {"tt": rows}, fits, (60, 1.5), "abc1234", [], currents,
+                       "a test run")
+    cycled = (0.6 * 577 + 0.4 * 2 + 0.5e-3 * 4036) / 4615
+    assert f"| low | {cycled * 1e3:.1f} uA |" in text
+    assert "| shutdown | 0.500 uA | 4036 us | shutdown.idd_ua," in text
+    assert "from a test run" in text
+    assert "Every burst at every corner behaved like the first." in text

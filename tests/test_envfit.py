@@ -244,3 +244,110 @@ def test_path_command_fails_outside_signoff():
     result = run_module("envelope", "--path")
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# WAKE
+
+def wake_run(t_ready=1.6e-6, tau_wake=0.12e-6, tau_return=40e-9, tau_off=10e-9, vdd=3.3,
+             pedestal=1.58, kick=0.15, kick_tau=0.05e-6, va_tail=0.0):
+    """EN up at 0.5 us and down at 5.5 us, TXEN up from 2.5 to 4 us, first-order gate."""
+    t = np.arange(0, 6e-6, 1e-9)
+    en_rise, en_fall, txen_rise, txen_fall = 0.5e-6, 5.5e-6, 2.5e-6, 4e-6
+    ready_rise, ready_fall = en_rise + t_ready, en_fall + 20e-9
+
+    def pulse(rise, fall):
+        return vdd * (np.clip((t - rise) / 1e-9 + 0.5, 0, 1) - np.clip((t - fall) / 1e-9 + 0.5, 0, 1))
+
+    gate = np.zeros_like(t)
+    woken = (t >= en_rise) & (t < txen_rise)
+    gate[woken] = pedestal * (1 - np.exp(-(t[woken] - en_rise) / tau_wake))
+    ramp = (t >= txen_rise) & (t < txen_fall)
+    gate[ramp] = pedestal + 0.5e6 * (t[ramp] - txen_rise)
+    top = pedestal + 0.5e6 * (txen_fall - txen_rise)
+    back = (t >= txen_fall) & (t < en_fall)
+    gate[back] = pedestal + (top - pedestal) * np.exp(-(t[back] - txen_fall) / tau_return)
+    off = t >= en_fall
+    gate[off] = pedestal * np.exp(-(t[off] - en_fall) / tau_off)
+    vset = np.full_like(t, 0.40)
+    vp = vset + np.where(t >= en_rise, kick * np.exp(-(t - en_rise) / kick_tau), 0.0)
+    va = 0.045 + np.where(t >= en_rise, va_tail * np.exp(-(t - en_rise) / 1e-6), 0.0)
+    vapc = np.where(ramp, 0.8, 0.0)
+    return {"time": t, "en": pulse(en_rise, en_fall), "txen": pulse(txen_rise, txen_fall),
+            "vset": vset, "vapc": vapc, "gate": gate, "va": va, "vp": vp,
+            "ready": pulse(ready_rise, ready_fall)}
+
+
+@pytest.mark.parametrize("rates", [(0.12e-6, 40e-9, 10e-9), (40e-9, 0.12e-6, 25e-9)])
+def test_wake_fit_known_answer(rates):
+    tau_wake, tau_return, tau_off = rates
+    fitted = envfit.fit_wake(wake_run(tau_wake=tau_wake, tau_return=tau_return,
+                                      tau_off=tau_off), 3.3)
+    assert fitted["t_ready"] == pytest.approx(1.6e-6, abs=2e-9)
+    assert fitted["tau_wake"] == pytest.approx(tau_wake, rel=0.03)
+    assert fitted["tau_return"] == pytest.approx(tau_return, rel=0.03)
+    assert fitted["tau_off"] == pytest.approx(tau_off, rel=0.05)
+    assert fitted["pedestal"] == pytest.approx(1.58, abs=1e-4)
+    assert fitted["vp_kick"] == pytest.approx(0.15, abs=2e-3)
+    assert fitted["vp_left"] < 1e-4
+    assert envfit.fit_wake(wake_run(t_ready=1.2e-6), 3.0)["t_ready"] == pytest.approx(
+        1.2e-6, abs=2e-9)
+
+
+def test_relaxation_time_either_way_and_with_a_delay():
+    t = np.linspace(0, 2e-6, 2001)
+    falling = 0.5 + 1.0 * np.exp(-t / 0.1e-6)
+    assert envfit.relaxation_time(t, falling, 0.0, 2e-6, 0.5) == pytest.approx(0.1e-6, rel=0.01)
+    rising = 1.5 - falling
+    assert envfit.relaxation_time(t, rising, 0.0, 2e-6, 1.0) == pytest.approx(0.1e-6, rel=0.01)
+
+    # A dead time before the rise counts in full.
+    late = np.where(t < 0.05e-6, 0.0, 1 - np.exp(-(t - 0.05e-6) / 0.1e-6))
+    assert envfit.relaxation_time(t, late, 0.0, 2e-6, 1.0) == pytest.approx(0.15e-6, rel=0.01)
+
+
+def test_relaxation_time_refuses_a_short_window_or_no_step():
+    t = np.linspace(0, 2e-6, 2001)
+    slow = 1 - np.exp(-t / 0.5e-6)
+    with pytest.raises(MeasureError, match="window"):
+        envfit.relaxation_time(t, slow, 0.0, 2e-6, 1.0)
+    with pytest.raises(MeasureError, match="no relaxation"):
+        envfit.relaxation_time(t, np.full_like(t, 1.0), 0.0, 2e-6, 1.0)
+
+
+def test_wake_fit_refuses_what_the_model_does_not_carry():
+    with pytest.raises(MeasureError, match="V_P is still"):
+        envfit.fit_wake(wake_run(kick_tau=1e-6), 3.3)
+    with pytest.raises(MeasureError, match="V_A is still"):
+        envfit.fit_wake(wake_run(va_tail=0.05), 3.3)
+    table = wake_run()
+    table["vapc"] = table["vapc"] + 0.01
+    with pytest.raises(MeasureError, match="V_APC reaches"):
+        envfit.fit_wake(table, 3.3)
+
+
+def test_wake_fit_refuses_edges_out_of_order():
+    late = wake_run(t_ready=2.2e-6)
+    with pytest.raises(MeasureError, match="in that order"):
+        envfit.fit_wake(late, 3.3)
+    table = wake_run()
+    table["ready"] = 3.3 - table["ready"]
+    with pytest.raises(MeasureError, match="ready"):
+        envfit.fit_wake(table, 3.3)
+    table = wake_run()
+    table["en"] = np.full_like(table["en"], 3.3)
+    with pytest.raises(MeasureError, match="EN rises 0"):
+        envfit.fit_wake(table, 3.3)
+
+
+def test_wake_run_file_with_a_missing_or_garbled_column_fails(tmp_path):
+    table = wake_run()
+    path = write_wrdata(tmp_path / "wake.txt", {name: table[name] for name in table
+                                                if name != "ready"})
+    with pytest.raises(MeasureError, match="ready"):
+        read(path, "time", ["en", "txen", "vset", "vapc", "gate", "va", "vp", "ready"])
+    path = write_wrdata(tmp_path / "wake.txt", table)
+    lines = open(path).read().split("\n")
+    lines[100] = lines[100].replace("e", "#", 1)
+    open(path, "w").write("\n".join(lines))
+    with pytest.raises(MeasureError):
+        read(path, "time", ["en", "txen", "vset", "vapc", "gate", "va", "vp", "ready"])
