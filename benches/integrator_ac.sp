@@ -41,7 +41,11 @@ bset vset_s 0 v = v(va) - 0.5*(v(vapc_f) - v(vgoal))
 rset vset_s vset 1k
 rfilt vapc vapc_f 1meg
 cfilt vapc_f 0 1u
-.nodeset v(io)=2.0 v(vapc)=1.2 v(vapc_f)=1.2
+
+* The ready delay's capacitor has no DC path, so it is set high to keep TXEN qualified
+* through the Newton steps. Without it, and with io at 2.0 V, the 1.45 V point at the
+* slow corner found no operating point.
+.nodeset v(io)=2.3 v(vapc)=1.2 v(vapc_f)=1.2 v(xen.rdc)={vdd} v(xen.ready)={vdd}
 
 .control
 set num_threads=1
