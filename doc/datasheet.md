@@ -33,10 +33,27 @@ two op-amps, the loop filter and the follower are not drawn yet.
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | IBIAS | input | 10 uA into a diode-connected NMOS |
-| TXEN | input | CMOS level, high to transmit |
+| EN | input | CMOS level, high to enable, low for shutdown |
+| TXEN | input | CMOS level, high to transmit, taken once the wake-up is over |
 | RFIN | input | coupled PA sample from 50 ohm, DC-blocked on chip |
 | VSET | input | target voltage from the VSET table, MOS gate |
-| VAPC | output | PA control, 0 V with TXEN low, 0.80 V pedestal after the TXEN edge |
+| VAPC | output | PA control, 0 V with EN or TXEN low, 0.80 V pedestal after the TXEN edge |
+
+## Modes
+
+| mode | EN | TXEN | VDD current, typical | V_APC |
+|---|---|---|---|---|
+| shutdown | low | either | 0.0001 uA (0.004 uA at fast) | 0 V |
+| idle | high | low | 0.410 mA | 0 V, integrator held at the pedestal |
+| transmit | high | high | 0.609 mA at 29 dBm | loop closed |
+
+EN low overrides TXEN, and an applied IBIAS is sunk to VSS without supply current. TXEN should
+rise at least 2 us (the wake time) after EN. A TXEN raised earlier, or together with EN, is held
+inside until the ready delay ends, 1.54 to 1.64 us after EN, and the settling time from TXEN then
+includes that wait. With TXEN low R_set is shorted, so the wake-up's kick on V_P reaches the VSET
+pin through the driver's source impedance (about 50 mV through the benches' 1 kohm at typical,
+gone well within the wake time). The idle and transmit currents include the 10 uA IBIAS that the
+benches draw from VDD. The frame-average current with EN cycled is in the burst record.
 
 ## Operating conditions
 
@@ -55,7 +72,9 @@ Only the 1.8 GHz carrier has been simulated.
 
 ## Electrical characteristics
 
-The figures are from the CI sign-off run of commit 2d5af8b (`bash .ci/run` on a clean clone
+The shutdown, wake and EN rows are from the CI sign-off run of commit 6b1b4ce, the first with the
+shutdown mode (the README gives its other figures). The rest of the table is from the CI
+sign-off run of commit 2d5af8b (`bash .ci/run` on a clean clone
 with an empty HOME), whose RF benches run trapezoidal steps of at most 60 ps. Every transistor row simulates the detector core from its extracted
 layout, with the bias cell, op-amps, loop filter and follower as schematics. The model rows
 come from the envelope model, whose parameters are fitted at each corner to block runs of the
@@ -94,6 +113,13 @@ row has them.
 | model's V_APC at the top of its range, fitted to the V_APC path run | project row, at least 1.45 V | 2.186 V | 1.853 V | slow | model and extracted core |
 | model's settled error at 15 dBm | +-1.5 dB | -0.047 dB | -0.388 dB | fast | model |
 | model's settled error at 23 dBm | +-1.0 dB | -0.001 dB | -0.088 dB | fast | model |
+| shutdown supply current, VDD pin, IBIAS applied or not, TXEN low or high | project row, 1 uA (5 uA at fast) | 0.0001 uA | 0.004 uA | fast | schematic |
+| V_APC in shutdown | project row, 10 mV | 0.0001 mV | 0.010 mV | fast | schematic |
+| wake time, EN to V_A, V_P, pedestal gate and bias settled | project row, 10 us (stretch 2 us) | 1.04 us | 1.11 us | slow | extracted core |
+| ready delay after the wake | project row, at least 0 | 0.56 us | 0.47 us | fast | extracted core |
+| EN falling at 29 dBm, to V_APC below 50 mV | project row, 1 us | 0.67 us | 0.68 us | slow | extracted core |
+| HBT V_CE, -1 dBm at RFIN in shutdown | project row, 1.2 V | 0.259 V | 0.259 V | typical | extracted core |
+| junction forward bias, -1 dBm at RFIN in shutdown | project row, 0.5 V | 0.260 V | 0.260 V | typical | extracted core |
 | model's settled error at 29 dBm | +-1.0 dB | -0.009 dB | +0.183 dB | slow | model |
 
 Drift is taken at each corner against the same corner's 27 C curve, with no trim. Every stretch
@@ -153,6 +179,12 @@ record.
 
 The drawn detector core, 61,423 um2, built by `make layout` and drawn by layout/render_png.py
 on commit 9290e80. C_f is the small MIM above the right end of the adder rows.
+
+![Wake-up and burst](wake_burst.png)
+
+The wake-up plot is drawn by `python3 -m tools.datasheet RUN --plots wake_burst` from loop15 of
+the CI sign-off run of commit 6b1b4ce at the three corners (extracted core). EN rises at 0 and
+TXEN at 2 us.
 
 ## Envelope model
 
