@@ -205,16 +205,22 @@ for the new core (commit 03e6d2a), and VSET at 15 dBm fell from 0.138 to 0.126 V
 ## Envelope model
 
 The model (model/sispac_env.va) is the loop written as its equations, with parameters fitted
-at each corner from two block runs of the transistors (measure/envfit.py):
+at each corner from three block runs of the transistors (measure/envfit.py):
 
 - Detector: V_A = G phi (ln I0(V1/phi) + ln N) with V1 = c times the RFIN amplitude and phi =
   kT/q of the run (M. Koort, "Transmitter Power Control in Wireless Communication Systems",
   section IV.1.2 "Rectifier formulas"). G, N and c are fitted on the extracted core to the
   seven RF plateaus from -28 to -1 dBm that a step of 2 dB or less leads into (18 plateaus
   up to 0 dBm before commit 595a63c), followed by three equal poles.
-- Integrator: C dV_G/dt = s (V_P - V_A)/R_int + (1 - s)(V_PG - V_G)/R_hold, with s a tanh of
-  TXEN, R_hold C = 1 us and V_G clamped at the top that the op-amp reached. V_P follows VSET
-  through R_set C_set = R_int C_int.
+- Enable: s = EN x ready x TXEN, each a tanh, with ready a ramp node that reaches its
+  threshold t_ready after EN and is emptied while EN is low. t_ready is read from the wake
+  block run (EN rising from shutdown, a TXEN pulse, EN falling, no RF).
+- Integrator: C dV_G/dt = s (V_P - V_A)/R_int + (1 - s)(V_PG - V_G)/tau with EN high, and
+  V_G falling to VSS at tau_off with EN low. tau is tau_return above the pedestal and tau_wake
+  below it. All three are fitted to the wake block run, each moving the same charge as the
+  circuit's waveform, and V_G is clamped at the top that the op-amp reached. V_P follows VSET
+  through R_set C_set = R_int C_int. The wake-up's kick on V_P is not modelled, because the
+  R_set short takes it to within 0.004 mV before ready in the wake block run.
 - Follower: V_APC = s f(V_G), a quadratic in V_G - V_PG bent at a fitted limit, fitted to the
   V_APC path run, in which the integrator ramps from the pedestal to the top of its range.
 
