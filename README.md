@@ -156,7 +156,8 @@ Two items stand in signoff/pending:
 - loop15_fast_mismatch, the fast-corner miss of the mismatch record, which predates the shutdown
   mode and was not run again.
 - cpu_budget: the CI run took 205.4 CPU minutes on this machine, above the 180 that a CI run may
-  take. No run of the tree before the shutdown mode was made on this machine beside it.
+  take. The clean-clone CI of commit f336379 ended in SIGNOFF PASS on both configurations in
+  212.2 CPU minutes, with another run beside it for part of the time. No run of the tree before the shutdown mode was made on this machine beside it.
 
 The mismatch record above is of commit f1095d5's cells, before the shutdown mode, and was not
 run again. The crossing record still describes the single-pair core. The datasheet's curves
