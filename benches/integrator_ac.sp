@@ -42,9 +42,9 @@ rset vset_s vset 1k
 rfilt vapc vapc_f 1meg
 cfilt vapc_f 0 1u
 
-* The ready delay's capacitor has no DC path, so it is set high to keep TXEN qualified
-* through the Newton steps. Without it, and with io at 2.0 V, the 1.45 V point at the
-* slow corner found no operating point.
+* At DC the ready delay's capacitor is held only by its current source, so its node is set
+* high to keep TXEN qualified through the Newton steps, and io starts at 2.3 V. With io at
+* 2.0 V and no set ready node the 1.45 V point at the slow corner found no operating point.
 .nodeset v(io)=2.3 v(vapc)=1.2 v(vapc_f)=1.2 v(xen.rdc)={vdd} v(xen.ready)={vdd}
 
 .control

@@ -72,16 +72,16 @@ averages the figure in doc/bursts.md.
 
 ## Results
 
-The figures below are from the CI run of commit 6b1b4ce on a clean clone with an empty HOME
-(`bash .ci/run`, 205.4 CPU minutes on 8 cores of this machine, as the run printed it). The
-detector core configuration ended in SIGNOFF PASS: DRC with zero errors, LVS with 71 devices and
-8 ports on 61,423 um2, its detector step row, and the core's missing via caught. The loop
-configuration met 39 of its 40 spec items and caught its three circuit faults (the adder's
-Miller node, the V_APC range slip and the ungated IBIAS input). The item it missed was the
-integrator phase margin at the slow corner, whose bench found no operating point at its 1.45 V
-point once the ready delay was in the circuit. Commit f336379 sets the ready node for that
-operating point, after which the bench read 82.0, 77.2 and 72.3 deg at slow, typical and fast
-(single runs). The shutdown mode added devices, so the offset bench's ten samples are a new draw
+The figures below are from the CI run of commit f336379 on a clean clone with an empty HOME
+(`bash .ci/run`, 1834 s of wall time and 212.2 CPU minutes on 8 cores of this machine, as the
+run printed them, with another run beside it for part of the time). Both configurations ended
+in SIGNOFF PASS. The detector core passed DRC with zero errors, LVS with 71 devices and 8 ports
+on 61,423 um2, its detector step row, and caught the core's missing via. The loop met its 40
+spec items and caught its three circuit faults (the adder's Miller node, the V_APC range slip
+and the ungated IBIAS input). The run before it, of commit 6b1b4ce, gave the same figures except
+the integrator phase margin at the slow corner, whose bench found no operating point at its
+1.45 V point once the ready delay was in the circuit. Commit f336379 sets the ready node for
+that operating point. The shutdown mode added devices, so the offset bench's ten samples are a new draw
 of the kit's mismatch, and they read 0.171 dB against the 0.4 dB row.
 
 Every transistor row simulates the detector core from its extracted layout, with the bias,
@@ -102,7 +102,7 @@ is the distance of the worst value from its limit.
 | excursion above target, 15 / 23 / 29 dBm | 1 dB | 0.017 / 0.014 / 0.010 dB | 0.206 / 0.111 / 0.232 dB | slow | 0.77 dB |
 | overshoot of a 1 dB step at 25 dBm | 20% | 0.020% | 0.059% | slow | 19.9% |
 | adder phase margin | 45 deg | 86.3 deg | 75.3 deg | fast | 30.3 deg |
-| integrator phase margin (single runs of commit f336379) | 45 deg | 77.2 deg | 72.3 deg | fast | 27.3 deg |
+| integrator phase margin | 45 deg | 77.2 deg | 72.3 deg | fast | 27.3 deg |
 | supply current at 29 dBm | 1.6 mA | 0.609 mA | | typical only | 0.99 mA |
 | peak HBT V_CE | 1.2 V | 0.758 V | 0.835 V | slow | 0.37 V |
 | detector drift at 0 dBm | +-0.5 dB | -0.022 dB | -0.046 dB | slow | 0.45 dB |

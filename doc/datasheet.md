@@ -72,8 +72,8 @@ Only the 1.8 GHz carrier has been simulated.
 
 ## Electrical characteristics
 
-The shutdown, wake and EN rows are from the CI sign-off run of commit 6b1b4ce, the first with the
-shutdown mode (the README gives its other figures). The rest of the table is from the CI
+The shutdown, wake and EN rows are from the CI sign-off run of commit f336379, the first green
+run with the shutdown mode (the README gives its other figures). The rest of the table is from the CI
 sign-off run of commit 2d5af8b (`bash .ci/run` on a clean clone
 with an empty HOME), whose RF benches run trapezoidal steps of at most 60 ps. Every transistor row simulates the detector core from its extracted
 layout, with the bias cell, op-amps, loop filter and follower as schematics. The model rows
@@ -107,19 +107,19 @@ row has them.
 | pedestal, V_APC 0.5 us after TXEN | 0.70 to 0.90 V | 0.799 V | 0.740 V | fast | extracted core |
 | follower gate below VDD at 29 dBm | at least 0.2 V | 0.946 V | 0.527 V | slow | extracted core |
 | pedestal loop phase margin, TXEN low | 45 deg | 72.2 deg | 68.0 deg | fast | extracted core |
+| shutdown supply current, VDD pin, IBIAS applied or not, TXEN low or high | project row, 1 uA (5 uA at fast) | 0.0001 uA | 0.004 uA | fast | extracted core |
+| V_APC in shutdown | project row, 10 mV | 0.0001 mV | 0.010 mV | fast | extracted core |
+| wake time, EN to V_A, V_P, pedestal gate and bias settled | project row, 10 us (stretch 2 us) | 1.04 us | 1.11 us | slow | extracted core |
+| ready delay after the wake | project row, at least 0 | 0.56 us | 0.47 us | fast | extracted core |
+| EN falling at 29 dBm, to V_APC below 50 mV | project row, 1 us | 0.67 us | 0.68 us | slow | extracted core |
+| HBT V_CE, -1 dBm at RFIN in shutdown | project row, 1.2 V | 0.259 V | 0.259 V | typical | extracted core |
+| junction forward bias, -1 dBm at RFIN in shutdown | project row, 0.5 V | 0.260 V | 0.260 V | typical | extracted core |
 | model against transistors, settled output at 15, 23, 29 dBm | 0.3 dB | 0.029 dB | 0.037 dB | slow | model and extracted core |
 | model minus transistor settling at 15 dBm | project row, +-0.5 us | +0.056 us | +0.078 us | slow | model and extracted core |
 | model minus transistor pedestal at 15 dBm | project row, +-20 mV | +1.0 mV | +4.5 mV | fast | model and extracted core |
 | model's V_APC at the top of its range, fitted to the V_APC path run | project row, at least 1.45 V | 2.186 V | 1.853 V | slow | model and extracted core |
 | model's settled error at 15 dBm | +-1.5 dB | -0.047 dB | -0.388 dB | fast | model |
 | model's settled error at 23 dBm | +-1.0 dB | -0.001 dB | -0.088 dB | fast | model |
-| shutdown supply current, VDD pin, IBIAS applied or not, TXEN low or high | project row, 1 uA (5 uA at fast) | 0.0001 uA | 0.004 uA | fast | schematic |
-| V_APC in shutdown | project row, 10 mV | 0.0001 mV | 0.010 mV | fast | schematic |
-| wake time, EN to V_A, V_P, pedestal gate and bias settled | project row, 10 us (stretch 2 us) | 1.04 us | 1.11 us | slow | extracted core |
-| ready delay after the wake | project row, at least 0 | 0.56 us | 0.47 us | fast | extracted core |
-| EN falling at 29 dBm, to V_APC below 50 mV | project row, 1 us | 0.67 us | 0.68 us | slow | extracted core |
-| HBT V_CE, -1 dBm at RFIN in shutdown | project row, 1.2 V | 0.259 V | 0.259 V | typical | extracted core |
-| junction forward bias, -1 dBm at RFIN in shutdown | project row, 0.5 V | 0.260 V | 0.260 V | typical | extracted core |
 | model's settled error at 29 dBm | +-1.0 dB | -0.009 dB | +0.183 dB | slow | model |
 
 Drift is taken at each corner against the same corner's 27 C curve, with no trim. Every stretch
