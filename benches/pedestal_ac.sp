@@ -16,8 +16,12 @@ vvset vset_s 0 0.14
 rvset vset_s vset 1k
 
 * BLOCKS
-* The integrator drives io_o, and vinj closes its loop onto the real net io, which
-* feeds the replica follower and C_int in series with C_set.
+* The loop is broken at the op-amp's (-) input. vinj lies between the net in, which
+* the replica source reaches through its switch, and the op-amp's own input pin inx.
+* The load there is the op-amp's gate, whose impedance near the 9 MHz crossover is far
+* above that of the switch and the replica source, so a voltage source alone reads the
+* return ratio. At the output net io it would not: C_int to the held summing plate and
+* the replica's gate load the op-amp with an impedance comparable to its own output's.
 ven en_s 0 {vdd}
 ren en_s en 1k
 xen en txen vbp enh enl txh txl vdd 0 enable
@@ -25,8 +29,8 @@ xbias ibias enh enl vbn vbp vb er ef vdd 0 bias
 xcore rfin vb er ef ap an va 0 detector_core
 xadd ap an va vbp vdd 0 opamp
 xlf va vset ip in io vbn vbp txh txl enl vdd 0 loopfilter
-xint ip in io_o vbp vdd 0 integrator_opamp
-vinj io_o io dc 0 ac 1
+xint ip inx io vbp vdd 0 integrator_opamp
+vinj in inx dc 0 ac 1
 xbuf io vapc txh txl vbn vdd 0 apc_buffer
 
 * V_APC LOAD
@@ -59,8 +63,8 @@ foreach point vset014 vset088
     ac dec 50 1k 1g
 
     * RETURN RATIO
-    * The op-amp's own output over the net that it drives, negated.
-    let ratio = -v(io_o)/v(io)
+    * The replica loop's return at in over the drive at the op-amp's input, negated.
+    let ratio = -v(in)/v(inx)
     let tre = real(ratio)
     let tim = imag(ratio)
     wrdata pedestal_ac_{$point}.txt tre tim
