@@ -93,8 +93,9 @@ first wake runs. Their figures are from single bench runs on the cells of commit
    * - 9. With TXEN low the integrator op-amp closes through the replica follower with C_int
        in series with C_set on its output, a loop with no stability run.
      - medium
-     - pedestal_ac breaks that loop at the op-amp output with TXEN low, at VSET of 0.14 and
-       0.88 V.
+     - pedestal_ac breaks that loop at the op-amp's (-) input, between the replica source's
+       switch and the op-amp's gate, with TXEN low, at VSET of 0.14 and 0.88 V. With the core
+       extracted it reads 57.2 / 60.0 / 53.5 deg at tt / slow / fast (commit f6aeed4).
      - The project row pedestal_phase_margin (at least 45 deg) at every corner.
    * - 10. drift_0dbm read +0.21 dB at -40 C and -0.18 dB at 85 C at all three corners, a
        systematic slope, while -15 dBm was centred. The PTAT phi ln N moves -15 dBm about six
@@ -252,8 +253,8 @@ first wake runs. Their figures are from single bench runs on the cells of commit
      - The integrator op-amp's mirror carried most of its offset and sits off its input
        nodes, so it was lengthened without a larger gate charge at the TXEN edge. With 24
        units the estimate is 0.23 dB, and no autozero is needed.
-     - integrator_phase_margin (72.3 deg at fast), pedestal_phase_margin (68.0 deg) and
-       pedestal_15dbm (0.740 V at fast).
+     - integrator_phase_margin (72.3 deg at fast), pedestal_phase_margin (53.5 deg at fast)
+       and pedestal_15dbm (0.740 V at fast).
    * - 30. A sigma from 100 samples is known to about 7%, so a reading of 0.30 dB allows a
        true 0.34 dB.
      - medium
@@ -397,3 +398,8 @@ first wake runs. Their figures are from single bench runs on the cells of commit
      - medium
      - A switch holds the replica source at VSS with EN low.
      - The log check of the wake bench at the slow corner.
+   * - 47. pedestal_ac broke at the op-amp output, which C_int and the replica gate load, so a
+       voltage source alone read about 24 deg above a double injection.
+     - medium
+     - The break is at the op-amp's (-) input.
+     - pedestal_phase_margin.

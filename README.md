@@ -82,7 +82,10 @@ and the ungated IBIAS input). The run before it, of commit 6b1b4ce, gave the sam
 the integrator phase margin at the slow corner, whose bench found no operating point at its
 1.45 V point once the ready delay was in the circuit. Commit f336379 sets the ready node for
 that operating point. The shutdown mode added devices, so the offset bench's ten samples are a new draw
-of the kit's mismatch, and they read 0.171 dB against the 0.4 dB row.
+of the kit's mismatch, and they read 0.171 dB against the 0.4 dB row. The pedestal loop's phase
+margin is the exception: it is from `signoff sim signoff/sispac.toml pedestal_ac --samples 0` at
+the three corners on commit f6aeed4, whose bench breaks that loop at the integrator op-amp's (-)
+input (60.0 deg at slow).
 
 Every transistor row simulates the detector core from its extracted layout, with the bias,
 op-amps, loop filter and follower as schematics, which is why the sign-off table reads "met on
@@ -117,7 +120,7 @@ is the distance of the worst value from its limit.
 | model's settled error at 29 dBm (model) | +-1.0 dB | -0.007 dB | +0.184 dB | slow | 0.82 dB |
 | pedestal, V_APC 0.5 us after TXEN (project row) | 0.70 to 0.90 V | 0.799 V | 0.740 V | fast | 0.040 V |
 | follower gate below VDD at 29 dBm (project row) | at least 0.2 V | 0.946 V | 0.527 V | slow | 0.327 V |
-| pedestal loop phase margin (project row) | 45 deg | 81.4 deg | 77.6 deg | fast | 32.6 deg |
+| pedestal loop phase margin (project row) | 45 deg | 57.2 deg | 53.5 deg | fast | 8.5 deg |
 | model's V_APC at the top of its range (project row) | at least 1.45 V | 2.186 V | 1.853 V | slow | 0.40 V |
 | model minus transistor settling at 15 dBm (project row) | +-0.5 us | +0.049 us | +0.069 us | slow | 0.43 us |
 | model minus transistor pedestal at 15 dBm (project row) | +-20 mV | +1.5 mV | +4.9 mV | fast | 15.1 mV |

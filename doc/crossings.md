@@ -26,7 +26,7 @@ on 8 cores). Every row met its limit at every crossing.
 | excursion at 15 / 29 dBm | 1 dB | 0 / 0 dB | 0 / 0 dB | 0.01 / 0.17 dB |
 | adder phase margin | 45 deg | 68.6 deg | 64.3 deg | 67.7 deg |
 | integrator phase margin | 45 deg | 92.8 deg | 96.0 deg | 98.2 deg |
-| pedestal loop phase margin | 45 deg | 84.8 deg | 86.4 deg | 89.2 deg |
+| pedestal loop phase margin, read high by the bench's old single source at the op-amp output | 45 deg | 84.8 deg | 86.4 deg | 89.2 deg |
 | supply current at 29 dBm | 1.6 mA | 0.603 mA | 0.599 mA | 0.615 mA |
 | peak HBT V_CE | 1.2 V | 0.75 V | 0.87 V | 0.77 V |
 | drift at 0 dBm | +-0.5 dB (+-0.25 dB stretch) | -0.04 dB | -0.04 dB | -0.05 dB |

@@ -72,9 +72,11 @@ Only the 1.8 GHz carrier has been simulated.
 
 ## Electrical characteristics
 
-The shutdown, wake and EN rows are from the CI sign-off run of commit f336379, the first green
-run with the shutdown mode (the README gives its other figures). The rest of the table is from the CI
-sign-off run of commit 2d5af8b (`bash .ci/run` on a clean clone
+The shutdown, wake and EN rows and the offset row are from the CI sign-off run of commit
+f336379, the first green run with the shutdown mode (the README gives its other figures). The
+pedestal loop's phase margin is from `signoff sim signoff/sispac.toml pedestal_ac --samples 0`
+at the three corners on commit f6aeed4, whose bench breaks that loop at the integrator op-amp's
+(-) input. The rest of the table is from the CI sign-off run of commit 2d5af8b (`bash .ci/run` on a clean clone
 with an empty HOME), whose RF benches run trapezoidal steps of at most 60 ps. Every transistor row simulates the detector core from its extracted
 layout, with the bias cell, op-amps, loop filter and follower as schematics. The model rows
 come from the envelope model, whose parameters are fitted at each corner to block runs of the
@@ -103,10 +105,10 @@ row has them.
 | detector drift referred to input at -15 dBm | +-1.5 dB | +0.114 dB | +0.151 dB | slow | extracted core |
 | detector drift at -15 dBm, mismatch | +-1.5 dB | | +0.211 dB | sample 2 | extracted core |
 | detector response to a 15 dB input step, 10 to 90% | 1 us | 0.157 us | 0.198 us | slow | extracted core |
-| loop's static error at 15 dBm, sigma of ten samples, offset bench | 0.4 dB | 0.403 dB | | typical only | extracted core, missed |
+| loop's static error at 15 dBm, sigma of ten samples, offset bench | 0.4 dB | 0.171 dB | | typical only | extracted core |
 | pedestal, V_APC 0.5 us after TXEN | 0.70 to 0.90 V | 0.799 V | 0.740 V | fast | extracted core |
 | follower gate below VDD at 29 dBm | at least 0.2 V | 0.946 V | 0.527 V | slow | extracted core |
-| pedestal loop phase margin, TXEN low | 45 deg | 72.2 deg | 68.0 deg | fast | extracted core |
+| pedestal loop phase margin, TXEN low | 45 deg | 57.2 deg | 53.5 deg | fast | extracted core |
 | shutdown supply current, VDD pin, IBIAS applied or not, TXEN low or high | project row, 1 uA (5 uA at fast) | 0.0001 uA | 0.004 uA | fast | extracted core |
 | V_APC in shutdown | project row, 10 mV | 0.0001 mV | 0.010 mV | fast | extracted core |
 | wake time, EN to V_A, V_P, pedestal gate and bias settled | project row, 10 us (stretch 2 us) | 1.04 us | 1.11 us | slow | extracted core |
@@ -124,10 +126,11 @@ row has them.
 
 Drift is taken at each corner against the same corner's 27 C curve, with no trim. Every stretch
 row is met at every corner: drift at 0 dBm within +-0.25 dB, settling within 5 us, and the
-model's agreement within the 0.1 dB aim (0.024 to 0.037 dB over the corners). The offset row
-is missed on its ten CI samples (0.403 dB), while the same bench read a sigma of 0.262 dB over
-100 samples with the gear steps of 50 ps (the mismatch notes). The crossing record still describes the single-pair core and
-was not run again.
+model's agreement within the 0.1 dB aim (0.024 to 0.037 dB over the corners). The offset row's
+ten CI samples read a sigma of 0.171 dB. They are a new draw of the kit's mismatch, since the
+shutdown mode added devices. Over 100 samples, on the cells before the shutdown mode and with
+the gear steps of 50 ps, the same bench read 0.262 dB (the mismatch notes). The crossing record
+still describes the single-pair core and was not run again.
 
 ## Typical curves
 
@@ -262,13 +265,13 @@ not the sensing element. The patent named in the thesis has not been examined fo
 
 ## Not met yet
 
-Three items stand in signoff/pending. The offset row's ten CI samples read a sigma of 0.403 dB
-against 0.4 dB, while the bench read 0.262 dB (95% interval 0.230 to 0.304 dB) over 100
-samples at typical with the gear steps; the mismatch notes give the draw and the levers. Under mismatch at the fast
-corner one of six loop15 samples settles at -1.214 dB, outside the 1 dB band, so it does not
-settle within 10 us; by estimate about 3% of parts at that corner would do the same (mismatch
-record of commit f1095d5, gear steps). The CI run of commit 2d5af8b took 170.3 CPU minutes,
-inside the 180 that a run may take and above the 150 that leave the shutdown mode room.
+Two items stand in signoff/pending. loop15_fast_mismatch: under mismatch at the fast corner one
+of six loop15 samples settles at -1.214 dB, outside the 1 dB band, so it does not settle within
+10 us; by estimate about 3% of parts at that corner would do the same (mismatch record of
+commit f1095d5, gear steps, made before the shutdown mode and not run again). cpu_budget: the
+clean-clone CI of commit 6b1b4ce took 205.4 CPU minutes on 8 cores of this machine and that of
+commit f336379 212.2, with another run beside it for part of the time, above the 180 that a CI
+run may take.
 
 Not run: the step and AC benches under mismatch, the burst sequence on the transistors, the
 crossings on the arrayed core, antenna and density checks, and extraction of wire resistance

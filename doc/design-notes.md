@@ -290,7 +290,7 @@ The figures below are from `signoff sim signoff/sispac.toml BENCH --corner C --s
 |---|---|---|---|
 | adder phase margin, lowest of three points | 57.3 deg | 57.6 deg | 57.1 deg |
 | integrator phase margin | 108.9 deg | 103.1 deg | 104.4 deg |
-| pedestal loop phase margin | 93.8 deg | 99.3 deg | 84.1 deg |
+| pedestal loop phase margin, read high by the bench's old single source at the op-amp output | 93.8 deg | 99.3 deg | 84.1 deg |
 | detector step, 10 to 90% | 0.163 us | 0.176 us | 0.154 us |
 | drift at 0 dBm | -0.006 dB | -0.045 dB | -0.062 dB |
 | drift at -15 dBm | +0.064 dB | +0.097 dB | +0.088 dB |
@@ -331,7 +331,8 @@ mirror, 1.35 pF and 3 kohm). By the offset budget of the mismatch notes it adds 
 at V_A (0.14 dB at 15 dBm) against 0.4 mV for the large pair, and the adder op-amp keeps the
 large pair. The integrator and pedestal loop margins are back to 97.2 and 88.0 deg at
 typical, 102.1 and 91.6 deg at slow and 93.1 and 84.6 deg at fast (`signoff sim` of
-integrator_ac and pedestal_ac on the changed tree, extracted core).
+integrator_ac and pedestal_ac on the changed tree, extracted core; the pedestal figures read
+high by the bench's old single source at the op-amp output).
 
 ## Adder settling with the large input pair
 
@@ -459,7 +460,7 @@ real poles the lower.
 |---|---|---|---|---|
 | detector step, 10 to 90% | 0.157 us | 0.198 us | 0.127 us | 75 |
 | integrator phase margin | 97.2 deg | 102.1 deg | 93.1 deg | 2 |
-| pedestal loop phase margin | 88.0 deg | 91.6 deg | 84.6 deg | 2 |
+| pedestal loop phase margin, read high by the bench's old single source at the op-amp output | 88.0 deg | 91.6 deg | 84.6 deg | 2 |
 | envelope detector fit, worst plateau | | 0.71 mV | 1.03 mV | 280 |
 | loop15 settling from TXEN | | | 4.32 us | 462 |
 | supply current at 29 dBm | 0.608 mA | | | 560 |
@@ -725,7 +726,8 @@ Attempts recorded for this row since the arrays landed:
    on a schematic trial at 0.201 dB, then drawn and extracted at 0.262 dB over 100.
 2. The integrator op-amp's mirror 40u/1u to 10u/4u (2.60 to 1.43 mV), which left the
    integrator's phase margin at 72 to 82 deg and the pedestal loop's at 68 to 76 deg over the
-   corners.
+   corners (the pedestal's read high by the bench's old single source at the op-amp output;
+   53.5 to 60.0 deg with the break at the op-amp's (-) input, commit f6aeed4).
 3. The integrator op-amp's offset halved, computed from each sample's printed integrator
    difference: 0.379 dB over the CI's ten samples and 0.252 dB over 100. It needs four times
    the pair's gate charge, which brings back the set-point kick at the TXEN edge, so it was

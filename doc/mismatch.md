@@ -103,7 +103,7 @@ design notes ("Set-point kick at the TXEN edge") for the margins, from the CI ru
 | figure | before | after |
 |---|---|---|
 | integrator phase margin, tt / slow / fast | 97.2 / 102.1 / 93.1 deg | 77.2 / 82.0 / 72.3 deg |
-| pedestal loop phase margin, tt / slow / fast | 88.0 / 91.6 / 84.6 deg | 72.2 / 76.0 / 68.0 deg |
+| pedestal loop phase margin, tt / slow / fast, read high by the bench's old single source at the op-amp output | 88.0 / 91.6 / 84.6 deg | 72.2 / 76.0 / 68.0 deg |
 | pedestal_15dbm, tt / fast | 0.800 / 0.742 V | 0.799 / 0.740 V |
 | settling at 15 dBm, tt / fast | 3.37 / 4.18 us | 3.36 / 4.18 us |
 | overshoot of the 1 dB step, tt / fast | 1.96 / 5.06% | 1.92 / 5.01% |
@@ -199,7 +199,8 @@ Halving the integrator op-amp's 1.43 mV needs about four times the area of its p
 mirror. Four times the pair's gate charge brings back the set-point kick at the TXEN edge
 (design notes, "Set-point kick at the TXEN edge"), and four times the mirror's area would cost
 the integrator and pedestal loops margin again, by estimate about as much as the 10u/4u mirror
-did (20 and 16 deg). Neither was built or simulated. The gain, 0.262 to 0.252 dB, is inside the 100-sample
+did (20 and 16 deg, the pedestal's as read by the bench's old single source at the op-amp
+output, which reads high). Neither was built or simulated. The gain, 0.262 to 0.252 dB, is inside the 100-sample
 interval.
 
 ## Mismatch record of the circuit that CI passed
