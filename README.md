@@ -72,20 +72,15 @@ averages the figure in doc/bursts.md.
 
 ## Results
 
-The figures below are from the CI run of commit f336379 on a clean clone with an empty HOME
-(`bash .ci/run`, 1834 s of wall time and 212.2 CPU minutes on 8 cores of this machine, as the
-run printed them, with another run beside it for part of the time). Both configurations ended
-in SIGNOFF PASS. The detector core passed DRC with zero errors, LVS with 71 devices and 8 ports
-on 61,423 um2, its detector step row, and caught the core's missing via. The loop met its 40
-spec items and caught its three circuit faults (the adder's Miller node, the V_APC range slip
-and the ungated IBIAS input). The run before it, of commit 6b1b4ce, gave the same figures except
-the integrator phase margin at the slow corner, whose bench found no operating point at its
-1.45 V point once the ready delay was in the circuit. Commit f336379 sets the ready node for
-that operating point. The shutdown mode added devices, so the offset bench's ten samples are a new draw
-of the kit's mismatch, and they read 0.171 dB against the 0.4 dB row. The pedestal loop's phase
-margin is the exception: it is from `signoff sim signoff/sispac.toml pedestal_ac --samples 0` at
-the three corners on commit f6aeed4, whose bench breaks that loop at the integrator op-amp's (-)
-input (60.0 deg at slow).
+The figures below are from the CI run of commit f5446c6 on a clean clone with an empty HOME
+(`bash .ci/run`, 1672 s of wall time and 199.0 CPU minutes on 8 cores of this machine, as the
+run printed them, with no other run beside it). Both configurations ended in SIGNOFF PASS. The
+detector core passed DRC with zero errors, LVS with 71 devices and 8 ports on 61,423 um2, its
+detector step row, and caught the core's missing via. The loop met its 40 spec items and caught
+its three circuit faults (the adder's Miller node, the V_APC range slip and the ungated IBIAS
+input). The pedestal loop's phase margin is read with the loop broken at the integrator
+op-amp's (-) input, 60.0 deg at slow. The shutdown mode added devices, so the offset bench's ten
+samples are a new draw of the kit's mismatch, and they read 0.171 dB against the 0.4 dB row.
 
 Every transistor row simulates the detector core from its extracted layout, with the bias,
 op-amps, loop filter and follower as schematics, which is why the sign-off table reads "met on
@@ -158,9 +153,9 @@ Two items stand in signoff/pending:
 
 - loop15_fast_mismatch, the fast-corner miss of the mismatch record, which predates the shutdown
   mode and was not run again.
-- cpu_budget: the CI run took 205.4 CPU minutes on this machine, above the 180 that a CI run may
-  take. The clean-clone CI of commit f336379 ended in SIGNOFF PASS on both configurations in
-  212.2 CPU minutes, with another run beside it for part of the time. No run of the tree before the shutdown mode was made on this machine beside it.
+- cpu_budget: the CI run of commit f5446c6 took 199.0 CPU minutes on 8 cores of this machine,
+  above the 180 that a CI run may take. No run of the tree before the shutdown mode was made on
+  this machine beside it.
 
 The mismatch record above is of commit f1095d5's cells, before the shutdown mode, and was not
 run again. The crossing record still describes the single-pair core. The datasheet's curves

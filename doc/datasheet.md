@@ -72,11 +72,9 @@ Only the 1.8 GHz carrier has been simulated.
 
 ## Electrical characteristics
 
-The shutdown, wake and EN rows and the offset row are from the CI sign-off run of commit
-f336379, the first green run with the shutdown mode (the README gives its other figures). The
-pedestal loop's phase margin is from `signoff sim signoff/sispac.toml pedestal_ac --samples 0`
-at the three corners on commit f6aeed4, whose bench breaks that loop at the integrator op-amp's
-(-) input. The rest of the table is from the CI sign-off run of commit 2d5af8b (`bash .ci/run` on a clean clone
+The shutdown, wake and EN rows, the offset row and the pedestal loop's phase margin are from the
+CI sign-off run of commit f5446c6 (the README gives its other figures), whose pedestal bench
+breaks that loop at the integrator op-amp's (-) input. The rest of the table is from the CI sign-off run of commit 2d5af8b (`bash .ci/run` on a clean clone
 with an empty HOME), whose RF benches run trapezoidal steps of at most 60 ps. Every transistor row simulates the detector core from its extracted
 layout, with the bias cell, op-amps, loop filter and follower as schematics. The model rows
 come from the envelope model, whose parameters are fitted at each corner to block runs of the
@@ -269,9 +267,8 @@ Two items stand in signoff/pending. loop15_fast_mismatch: under mismatch at the 
 of six loop15 samples settles at -1.214 dB, outside the 1 dB band, so it does not settle within
 10 us; by estimate about 3% of parts at that corner would do the same (mismatch record of
 commit f1095d5, gear steps, made before the shutdown mode and not run again). cpu_budget: the
-clean-clone CI of commit 6b1b4ce took 205.4 CPU minutes on 8 cores of this machine and that of
-commit f336379 212.2, with another run beside it for part of the time, above the 180 that a CI
-run may take.
+clean-clone CI of commit f5446c6 took 199.0 CPU minutes on 8 cores of this machine, above the
+180 that a CI run may take.
 
 Not run: the step and AC benches under mismatch, the burst sequence on the transistors, the
 crossings on the arrayed core, antenna and density checks, and extraction of wire resistance
